@@ -1,0 +1,4 @@
+# Kit libraries, then this folder for the ODER cells
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set netlist_dir [pwd]/build/xschem
