@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= typical
 BENCH ?= function
 
-.PHONY: all netlists logic sim test signoff clean
+.PHONY: all netlists logic sim test row signoff clean
 
 all: netlists logic
 
@@ -21,6 +21,29 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Trim logic for the cosimulation in the trim and mismatch benches
+logic: build/logic/trim_sar_cosim.vvp
+
+build/logic/trim_sar_cosim.vvp: rtl/trim_sar.sv benches/trim_sar_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -s trim_sar_cosim -o $@ $^
+
+# One bench at one corner, for example make sim BENCH=trim CORNER=slow
+sim: all
+	signoff sim signoff/oder.toml $(BENCH) --corner $(CORNER)
+
+# The project's own tests: measurement scripts and the trim logic
+test: all
+	python3 -m pytest -q tests
+	tests/logic/run_tb.sh
+
+# The whole row at the typical corner, with its table
+row: all
+	signoff sim signoff/oder.toml function trim dark --corner typical
+
+signoff: all
+	signoff run signoff/oder.toml
 
 clean:
 	rm -rf build

@@ -1,0 +1,28 @@
+* ODER rise bench: generator output edge with the node charged at 1 V/ms from reset release
+
+.include $ROOT/netlist/pixel.spice
+.include $ROOT/benches/pixel_fixture.spice
+
+* 1 V/ms on about 65 fF
+.param photo=65p
+
+vpixel vdd 0 pwl(0 0 1u {vdd})
+vcathode vpd 0 pwl(0 0 1u {vdd})
+xdiode node vpd dpantenna w=5u l=5u
+iphoto vpd node {photo}
+
+xpixel vdd 0 node vreset vsource ack rst_g req_n col_n pixel
+xfixture vdd_row 0 ack rst_g req_n col_n vreset vsource pixel_fixture release=2u level={0.166*vdd}
+
+.save v(vdd) v(rst_g) v(node) v(vreset) v(xpixel.fire)
+
+.control
+tran 10n 400u 0 200n
+let reset = v(rst_g)
+let fire = v(xpixel.fire)
+let node = v(node)
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata rise.txt v(vdd) reset fire node v(vreset)
+.endc

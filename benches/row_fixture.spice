@@ -1,0 +1,53 @@
+* Bench surroundings of the ODER row: supplies, photodiodes, reset driver and arbiter stand-in
+
+.subckt row_fixture vdd vss vpd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 reset row_ack row_req_n
++ i0=5n i1=5n i2=5n i3=5n i4=5n i5=5n i6=5n i7=5n release=2u again=1 width=200n
+
+* supplies: ramp, then the photodiode cathodes on their own source
+vsupply vdd vss pwl(0 0 1u {vdd})
+vcathode vpd vss pwl(0 0 1u {vdd})
+
+* photodiodes, 25 um2 of p+/n-well with the photocurrent beside each
+xdiode0 pd0 vpd dpantenna w=5u l=5u
+xdiode1 pd1 vpd dpantenna w=5u l=5u
+xdiode2 pd2 vpd dpantenna w=5u l=5u
+xdiode3 pd3 vpd dpantenna w=5u l=5u
+xdiode4 pd4 vpd dpantenna w=5u l=5u
+xdiode5 pd5 vpd dpantenna w=5u l=5u
+xdiode6 pd6 vpd dpantenna w=5u l=5u
+xdiode7 pd7 vpd dpantenna w=5u l=5u
+iphoto0 vpd pd0 {i0}
+iphoto1 vpd pd1 {i1}
+iphoto2 vpd pd2 {i2}
+iphoto3 vpd pd3 {i3}
+iphoto4 vpd pd4 {i4}
+iphoto5 vpd pd5 {i5}
+iphoto6 vpd pd6 {i6}
+iphoto7 vpd pd7 {i7}
+
+* global reset, released with a 200 ps edge
+* an optional second pulse at again, for a new start of every pixel
+vreset_in reset_in vss pwl(0 0 1u {vdd} {release} {vdd} {release+200p} 0 {again} 0 {again+200p} {vdd}
++ {again+width} {vdd} {again+width+200p} 0)
+xbuf_reset reset reset_in vdd vss sg13g2_buf_1
+
+* arbiter stand-in: row_ack is row_req_n inverted
+xack1 ack1 row_req_n vdd vss sg13g2_inv_1
+xack2 ack2 ack1 vdd vss sg13g2_inv_1
+xack3 row_ack ack2 vdd vss sg13g2_inv_4
+.ends row_fixture
+
+* A fixed code through kit buffers
+.subckt code_fixture vdd vss code4 code3 code2 code1 code0 code=15
+vbit4 bit4 vss pwl(0 0 1u {vdd*(floor(code/16)-2*floor(code/32))})
+vbit3 bit3 vss pwl(0 0 1u {vdd*(floor(code/8)-2*floor(code/16))})
+vbit2 bit2 vss pwl(0 0 1u {vdd*(floor(code/4)-2*floor(code/8))})
+vbit1 bit1 vss pwl(0 0 1u {vdd*(floor(code/2)-2*floor(code/4))})
+vbit0 bit0 vss pwl(0 0 1u {vdd*(code-2*floor(code/2))})
+xbuf4 code4 bit4 vdd vss sg13g2_buf_1
+xbuf3 code3 bit3 vdd vss sg13g2_buf_1
+xbuf2 code2 bit2 vdd vss sg13g2_buf_1
+xbuf1 code1 bit1 vdd vss sg13g2_buf_1
+xbuf0 code0 bit0 vdd vss sg13g2_buf_1
+
+.ends code_fixture

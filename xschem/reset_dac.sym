@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=vdd dir=inout}
+L 7 -100 -60 -80 -60 {}
+T {vdd} -75 -66 0 0 0.2 0.2 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=vss dir=inout}
+L 7 -100 -40 -80 -40 {}
+T {vss} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=code4 dir=in}
+L 7 -100 -20 -80 -20 {}
+T {code4} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=code3 dir=in}
+L 7 -100 0 -80 0 {}
+T {code3} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=code2 dir=in}
+L 7 -100 20 -80 20 {}
+T {code2} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=code1 dir=in}
+L 7 -100 40 -80 40 {}
+T {code1} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=code0 dir=in}
+L 7 -100 60 -80 60 {}
+T {code0} -75 54 0 0 0.2 0.2 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=vdac dir=out}
+L 7 80 -60 100 -60 {}
+T {vdac} 75 -66 0 1 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=vsource dir=out}
+L 7 80 -40 100 -40 {}
+T {vsource} 75 -46 0 1 0.2 0.2 {}
+T {@symname} -60 -110 0 0 0.3 0.3 {}
+T {@name} -60 85 0 0 0.2 0.2 {}
