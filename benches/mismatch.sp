@@ -15,14 +15,14 @@ xloop vdd 0 col_req_n0 code4 code3 code2 code1 code0 start done seen range_error
 * The reference pixel sees 5 nA during the search. The other pixels stay dark until the
 * global reset at 62 us, because only pixel 0 times the search and their events would cost
 * most of the run. From then every pixel sees 1 nA.
-iextra0 vpd pd0 pwl(0 4n 62u 4n 62.001u 0)
-idark1 pd1 vpd pwl(0 1n 62u 1n 62.001u 0)
-idark2 pd2 vpd pwl(0 1n 62u 1n 62.001u 0)
-idark3 pd3 vpd pwl(0 1n 62u 1n 62.001u 0)
-idark4 pd4 vpd pwl(0 1n 62u 1n 62.001u 0)
-idark5 pd5 vpd pwl(0 1n 62u 1n 62.001u 0)
-idark6 pd6 vpd pwl(0 1n 62u 1n 62.001u 0)
-idark7 pd7 vpd pwl(0 1n 62u 1n 62.001u 0)
+iextra0 vpd pd0 pwl(0 0 1u 0 1.5u 4n 62u 4n 62.001u 0)
+idark1 pd1 vpd pwl(0 0 1u 0 1.5u 1n 62u 1n 62.001u 0)
+idark2 pd2 vpd pwl(0 0 1u 0 1.5u 1n 62u 1n 62.001u 0)
+idark3 pd3 vpd pwl(0 0 1u 0 1.5u 1n 62u 1n 62.001u 0)
+idark4 pd4 vpd pwl(0 0 1u 0 1.5u 1n 62u 1n 62.001u 0)
+idark5 pd5 vpd pwl(0 0 1u 0 1.5u 1n 62u 1n 62.001u 0)
+idark6 pd6 vpd pwl(0 0 1u 0 1.5u 1n 62u 1n 62.001u 0)
+idark7 pd7 vpd pwl(0 0 1u 0 1.5u 1n 62u 1n 62.001u 0)
 
 .save v(vdd) v(reset) v(row_ack) v(col_req_n0) v(col_req_n1) v(col_req_n2) v(col_req_n3) v(col_req_n4)
 + v(col_req_n5) v(col_req_n6) v(col_req_n7) v(code0) v(code1) v(code2) v(code3) v(code4)

@@ -13,7 +13,7 @@ xcode vdd 0 code4 code3 code2 code1 code0 code_fixture code={code}
 
 * Pixel 0 first fires alone at 20 nA. From 5 us every pixel sees 5 nA after a global reset,
 * so that all eight fire and reset together.
-iextra0 vpd pd0 pwl(0 15n 5u 15n 5.001u 0)
+iextra0 vpd pd0 pwl(0 0 1u 0 1.5u 15n 5u 15n 5.001u 0)
 iextra1 vpd pd1 pwl(0 0 5u 0 5.001u 3n)
 iextra2 vpd pd2 pwl(0 0 5u 0 5.001u 3n)
 iextra3 vpd pd3 pwl(0 0 5u 0 5.001u 3n)

@@ -8,8 +8,8 @@
 
 vpixel vdd 0 pwl(0 0 1u {vdd})
 vcathode vpd 0 pwl(0 0 1u {vdd})
-xdiode node vpd dpantenna w=5u l=5u
-iphoto vpd node {photo}
+cdiode node vpd 16f
+iphoto vpd node pwl(0 0 1u 0 1.5u {photo})
 
 xpixel vdd 0 node vreset vsource ack rst_g req_n col_n pixel
 xfixture vdd_row 0 ack rst_g req_n col_n vreset vsource pixel_fixture release=2u level={0.166*vdd}

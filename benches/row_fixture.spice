@@ -7,23 +7,26 @@
 vsupply vdd vss pwl(0 0 1u {vdd})
 vcathode vpd vss pwl(0 0 1u {vdd})
 
-* photodiodes, 25 um2 of p+/n-well with the photocurrent beside each
-xdiode0 pd0 vpd dpantenna w=5u l=5u
-xdiode1 pd1 vpd dpantenna w=5u l=5u
-xdiode2 pd2 vpd dpantenna w=5u l=5u
-xdiode3 pd3 vpd dpantenna w=5u l=5u
-xdiode4 pd4 vpd dpantenna w=5u l=5u
-xdiode5 pd5 vpd dpantenna w=5u l=5u
-xdiode6 pd6 vpd dpantenna w=5u l=5u
-xdiode7 pd7 vpd dpantenna w=5u l=5u
-iphoto0 vpd pd0 {i0}
-iphoto1 vpd pd1 {i1}
-iphoto2 vpd pd2 {i2}
-iphoto3 vpd pd3 {i3}
-iphoto4 vpd pd4 {i4}
-iphoto5 vpd pd5 {i5}
-iphoto6 vpd pd6 {i6}
-iphoto7 vpd pd7 {i7}
+* photodiodes: the 16 fF that the kit's 25 um2 p+/n-well diode shows at 0.7 V reverse, with the
+* photocurrent beside it. The light comes on
+* once the supply is up and the global reset holds every node, because a photocurrent into
+* an unpowered node forward-biases the diode.
+cdiode0 pd0 vpd 16f
+cdiode1 pd1 vpd 16f
+cdiode2 pd2 vpd 16f
+cdiode3 pd3 vpd 16f
+cdiode4 pd4 vpd 16f
+cdiode5 pd5 vpd 16f
+cdiode6 pd6 vpd 16f
+cdiode7 pd7 vpd 16f
+iphoto0 vpd pd0 pwl(0 0 1u 0 1.5u {i0})
+iphoto1 vpd pd1 pwl(0 0 1u 0 1.5u {i1})
+iphoto2 vpd pd2 pwl(0 0 1u 0 1.5u {i2})
+iphoto3 vpd pd3 pwl(0 0 1u 0 1.5u {i3})
+iphoto4 vpd pd4 pwl(0 0 1u 0 1.5u {i4})
+iphoto5 vpd pd5 pwl(0 0 1u 0 1.5u {i5})
+iphoto6 vpd pd6 pwl(0 0 1u 0 1.5u {i6})
+iphoto7 vpd pd7 pwl(0 0 1u 0 1.5u {i7})
 
 * global reset, released with a 200 ps edge
 * an optional second pulse at again, for a new start of every pixel

@@ -1,0 +1,70 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was brought up, with its cause and the fix
+that went in. Figures are from the schematic at the typical corner unless an entry says otherwise.
+
+Switching point far below the reset range
+-----------------------------------------
+
+The first event generator had its input device's source on vss. In this kit an lv NMOS of
+0.3/2 um already carries about 1 nA at 0.2 V, so the generator switched near 0.15 V at 5 nA, below
+the lowest reset level plus the 0.31 V swing. A source diode of 0.3/8 um lifted the switching
+point to about 0.45 V, but it halved the subthreshold slope, and the mirror then fed back about
+1 nA at the reset level. With 65 pA of light the node charged at 17 mV/us instead of 1 mV/us, so a
+dark pixel would have fired every 20 us or so.
+
+The input device's source now sits on a row line, vsource, taken from tap 20 of the DAC string
+(0.21 vdd) and held by 10 pF of cap_cmim. The switching point is vsource plus one subthreshold Vgs
+(about 0.49 V at typical), the slope is that of a single device, and the feedback at the reset
+level is in the pA range. A series switch gated by outn takes the source off vsource as the
+generator fires, and the bypass gated by fire then sends the branch current to vss, so vsource
+sees only the charge of the regeneration.
+
+Slow edge while the capacitor was still attached
+------------------------------------------------
+
+With the disconnect switch gated by the digital fire signal, the feedback current had to charge
+C_int as well as the input until fire crossed its threshold, and the output rose in 40 to 130 ns at
+slow. The disconnect is now two series NMOS: one gated by outn, which opens as soon as outn starts
+to fall, as Q7 does in Fig. 3 of "A Biomorphonic Digital Image Sensor", and one gated by the clear
+signal, which keeps the capacitor off the input while the input is cleared.
+
+Reset timer far too short
+-------------------------
+
+The first timer was a chain of eight long-channel inverters; its stages were about 0.5 ns each, so
+the request was withdrawn 4 ns after the acknowledge and the clear pulse was too short to see.
+The request is now withdrawn when a 10 fF capacitor, charged by a 0.15/2 um PMOS, crosses the
+detector threshold, about 7 ns after the acknowledge at typical. The slow-corner figure is open.
+
+Bench ground left floating
+--------------------------
+
+The first function deck named its ground vss and tied no source to node 0, so the whole circuit
+floated about 0.5 V below ground and the photodiode model failed to converge. Every deck now puts
+the row's vss on node 0.
+
+Time step collapse at power-up
+------------------------------
+
+ngspice stopped with "timestep too small", naming a photodiode or a DAC string node. The
+photocurrent charged the integration nodes while the supply was still ramping and the global
+reset could not yet hold them, so the photodiodes went into forward bias, where the kit's diode
+model with its series resistance stalled the solver. The light now comes on at 1.5 us, after the
+supply is up and while the global reset holds every node. The decks also run with
+`method=gear reltol=1e-3 rshunt=1e12`; the 1 TOhm shunt puts 0.5 pA on a node at 0.5 V, a
+hundredth of the 65 pA of the rise bench.
+
+wrdata precision
+----------------
+
+At ngspice's default precision wrdata printed repeated time stamps, which the waveform reader
+rightly refuses. Every deck sets numdgt to 15 before wrdata.
+
+Clock edges set the time step
+-----------------------------
+
+Driven from an analog pulse source through a bridge, the 100 MHz clock of trim_sar put 25,000
+edges into a 62 us run, and each one forced the whole row to a new time point. The clock now
+comes from a digital oscillator inside the cosimulation, because it drives trim_sar alone.

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan of the row was reviewed before any circuit was drawn, by working concrete cases through
+it at the worst corner. The faults found are kept here with the fix that went into the design and
+the run that now covers each. "Open" means that no run shows the case yet.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The request lasts 3 to 6 ns, so a two-flop synchroniser on the 100 MHz clock misses about
+       half of the reference pixel's events, and a missed stop reads as 800 cycles and keeps a
+       wrong trial bit.
+     - blocking
+     - The falling edge of event_n toggles a flip-flop, and the synchronised toggle is counted.
+     - Icarus testbench (2 ns events at 64 clock phases, each counted once); trim bench prints
+       events_missed.
+   * - R2
+     - The node was reset through the disconnect switch, which closed on the edge that withdrew
+       the request, so the arbiter could end the reset with the node 3.6% high.
+     - blocking
+     - The node has its own stacked NMOS switch. The reset is latched from row_ack until row_ack
+       falls, a local timer withdraws the request only after the capacitor has rejoined, and a
+       half-size dummy takes up the injection.
+     - reset bench at slow: settle_ns, error_10ns_mv and error_open_mv.
+   * - R3
+     - The DAC range misses the fast and slow ends once the taps follow vdd.
+     - serious
+     - C_int 45 fF and a range of 0.04 to 0.37 V at 1.2 V, range_error at code 0 or 31.
+     - Open at slow and fast: the trim bench runs at every corner, and the corner table of the
+       switching point is the next piece of work (see G1 below).
+   * - R4
+     - With the photodiode cathode on the pixel supply each event drew 20 fC more, and the
+       generator input was 12 to 18 fF, so the event cost about 110 fJ.
+     - blocking
+     - The photodiode cathode has its own bench source and its charge is printed apart.
+     - energy bench: pixel_charge_fc and photodiode_charge_fc.
+   * - R5
+     - Eight pixels resetting together returned 35 to 43 fC each into vreset, 3 to 5% of the swing.
+     - serious
+     - The generator input is pulled to vss in reset, so only the node's charge reaches vreset.
+     - reset bench: settle_all_ns, bump_all_mv.
+   * - R6
+     - At slow the 2.5 nA pixel's second handshake came after 20 us.
+     - serious
+     - The function bench runs 30 us at code 15.
+     - function bench at every corner.
+   * - R7
+     - The rise bench started above the switching point that its own 65 pA ramp sets.
+     - serious
+     - The node ramps from reset release, and the figure counts only when the node is above the
+       reset level at the output's 50% point.
+     - rise bench at every corner (post check node_at_switch_v).
+   * - R8
+     - A long-channel reset switch cannot settle in 10 ns at slow.
+     - serious
+     - Two stacked minimum-length switches of W 0.3 um.
+     - reset bench at slow. The leakage hold at fast is open.
+   * - R9
+     - The string and the buffer exceed their budgets at fast.
+     - minor
+     - String of 240 kOhm; the budgets hold at typical and every corner is reported.
+     - dark bench at typical (buffer_ua, string_ua); the other corners are open.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A pixel that fires while row_ack is high and drives row_req_n keeps row_ack high, and the
+       acknowledged pixel can then never leave its reset, so the row stops.
+     - blocking
+     - A pixel drives row_req_n and its col_req_n only from a request that was latched while
+       row_ack was low (the drive latch of pixel_handshake); a pixel that fires during the
+       acknowledge keeps its event and drives the lines once row_ack has fallen.
+     - Open: the directed case with a second pixel firing inside the acknowledge is not run yet.
+   * - C2
+     - Rejoining the generator input after the 12 ns timer pulls the node down by about 50 mV,
+       after the 10 ns limit.
+     - serious
+     - The input is cleared for about 1 ns and rejoined at once, while the node switch stays on,
+       and the timer withdraws the request later. settle_ns is the last entry into the 1% band
+       before row_ack falls.
+     - reset bench (post definition of settle_ns).
+   * - C3
+     - The trim bench could measure the interval that still ran from the rejected trial level.
+     - serious
+     - trim_sar asserts done one event after the last decision, so the interval that starts at
+       done's event runs from the final level.
+     - Icarus testbench (both intervals after done at the final code); trim bench interval_us.
+
+Findings from the first simulations
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - In this kit an lv NMOS of 0.3/2 um carries about 1 nA at 0.2 V. A single input device
+       therefore switches near 0.15 V at 5 nA, far below the reset range, and a stacked source
+       diode that lifts it to 0.45 V feeds back about 1 nA at the reset level, so the node
+       charged itself at 17 mV/us with 65 pA of light.
+     - blocking
+     - The input device's source sits on a row line, vsource, taken from tap 20 of the DAC
+       string (0.21 vdd) with 10 pF of cap_cmim. The switching point is then vsource plus one
+       subthreshold Vgs, and the source line follows vdd, which narrows the spread over corners.
+     - rise bench (node_at_switch_v), dark bench; the corner table is open.
