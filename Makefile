@@ -35,12 +35,14 @@ sim: all
 
 # The project's own tests: measurement scripts and the trim logic
 test: all
+	python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest==9.2.0
 	python3 -m pytest -q tests
 	tests/logic/run_tb.sh
 
 # The whole row at the typical corner, with its table
 row: all
-	signoff sim signoff/oder.toml function trim dark --corner typical
+	signoff sim signoff/oder.toml function trim dark --corner typical; status=$$?; \
+	cat build/signoff/oder.sim.function+trim+dark/spec/table.md; exit $$status
 
 signoff: all
 	signoff run signoff/oder.toml

@@ -45,16 +45,43 @@ The first function deck named its ground vss and tied no source to node 0, so th
 floated about 0.5 V below ground and the photodiode model failed to converge. Every deck now puts
 the row's vss on node 0.
 
-Time step collapse at power-up
-------------------------------
+Series device choked the regeneration
+--------------------------------------
 
-ngspice stopped with "timestep too small", naming a photodiode or a DAC string node. The
-photocurrent charged the integration nodes while the supply was still ramping and the global
-reset could not yet hold them, so the photodiodes went into forward bias, where the kit's diode
-model with its series resistance stalled the solver. The light now comes on at 1.5 us, after the
-supply is up and while the global reset holds every node. The decks also run with
-`method=gear reltol=1e-3 rshunt=1e12`; the 1 TOhm shunt puts 0.5 pA on a node at 0.5 V, a
-hundredth of the 65 pA of the rise bench.
+With the switching point at 0.5 V, the series PMOS gated by vin had only about 0.4 V between its
+gate and the mirror node, so it limited the branch current just when the feedback had to grow.
+outn then fell slowly while vin hardly moved, and fire crept through mid-rail. The series device
+is now gated by fire: it is fully on until the generator has switched and cuts the branch at the
+end of the edge. The rise at 65 pA went from 11.5 ns to 0.47 ns at typical (rise bench, schematic).
+
+Clear pulse too short
+---------------------
+
+A clear pulse of about 1 ns, set by two inverters with 1 um channels, sometimes ended before the
+generator input had reached vss, and the generator was left between its states. The first
+inverter's NMOS and the second inverter's PMOS now have 6 um channels, which stretches the rising
+edge of the delayed copy, and so the pulse, to a few ns.
+
+Time step collapse in the row
+-----------------------------
+
+ngspice stopped with "timestep too small" at pixel events, naming nodes that had nothing to do
+with the event. Four causes were found and mended in turn:
+
+- The photocurrent charged the integration nodes while the supply was still ramping, so the
+  photodiodes went into forward bias. The light now comes on at 1.5 us, while the global reset
+  holds every node.
+- The kit's p+/n-well diode, with its series resistance and a corner diode that has no
+  capacitance, stalled the solver when its node was disturbed. The bench photodiode is now the
+  current source and the 16 fF that this diode shows at 0.7 V reverse. The specification allows
+  bench models of current and capacitance.
+- The two causes above in the generator (choke and short clear).
+- With all of these mended, runs of eight pixels still stopped at random events with the default
+  tolerance, and with reltol of 1e-3 or 1e-4, while single pixels did not. With reltol=1e-6 the
+  reset bench and the pixel row ran through. The decks now run with `method=gear reltol=1e-6
+  rshunt=1e12`. The 1 TOhm shunt puts 0.5 pA on a node at 0.5 V, a hundredth of the 65 pA of the
+  rise bench. The cost is a run about five times slower, which is why the long benches are near
+  their time limits.
 
 wrdata precision
 ----------------

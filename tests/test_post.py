@@ -148,7 +148,7 @@ ALL = (500 * NS, 530 * NS)
 ONE_OFFSET = -0.5e-3
 
 
-def reset_waves(folder, worst, pixel=3, one_tau=1 * NS, pixel_slope=1e6):
+def reset_waves(folder, worst, pixel=3, one_tau=1 * NS, pixel_slope=1e6, worst_tau=2 * NS):
     """One-pixel case on the given pixel, then all eight with the worst pixel at index worst."""
     fine = [np.arange(start - 10 * NS, opening + 10 * NS, 0.01 * NS) for start, opening in (ONE, ALL)]
     time = picoseconds(np.concatenate([np.arange(0, 1000 * NS, 1 * NS), *fine,
@@ -169,7 +169,7 @@ def reset_waves(folder, worst, pixel=3, one_tau=1 * NS, pixel_slope=1e6):
     expected = {}
     settles, opens = [], []
     for index in range(8):
-        tau, offset = (2 * NS, -1.5e-3) if index == worst else (1 * NS, 0.2e-3 + 0.1e-3 * index)
+        tau, offset = (worst_tau, -1.5e-3) if index == worst else (1 * NS, 0.2e-3 + 0.1e-3 * index)
         resets = [(*ALL, tau, offset)]
         if index == pixel:
             resets.insert(0, (*ONE, one_tau, ONE_OFFSET))
@@ -183,7 +183,8 @@ def reset_waves(folder, worst, pixel=3, one_tau=1 * NS, pixel_slope=1e6):
                             swing_mv=1e3 * swings[0])
         settles.append(settle_expected(swings[1 if index == pixel else 0], tau, offset) / NS)
         opens.append(1e3 * float(np.interp(ALL[1], time, error)))
-    expected.update(settle_all_ns=max(settles), error_all_open_mv=opens[worst], bump_all_mv=1e3 * max(early, -late))
+    expected.update(settle_all_ns=max(settles), unsettled_all=0, error_all_open_mv=max(opens, key=abs),
+                    bump_all_mv=1e3 * max(early, -late))
     write_waves(folder / "reset.txt", time, columns)
     return expected
 
@@ -195,6 +196,17 @@ def test_reset_picks_the_worst_pixel(tmp_path, worst):
     assert expected["error_10ns_mv"] < 0
     values = figures(post("reset", "--one", "100n", "--all", "400n", "--pixel", "3", folder=tmp_path))
     assert values == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("worst", [0, 7])
+def test_reset_counts_a_pixel_that_misses_the_band_in_the_eight_together_case(tmp_path, worst):
+    expected = reset_waves(tmp_path, worst, worst_tau=40 * NS)
+    values = figures(post("reset", "--one", "100n", "--all", "400n", "--pixel", "3", folder=tmp_path))
+    assert "settle_all_ns" not in values
+    assert values["unsettled_all"] == 1
+    assert values["error_all_open_mv"] == pytest.approx(expected["error_all_open_mv"], rel=1e-3)
+    assert values["error_all_open_mv"] > 100
+    assert values["settle_ns"] == pytest.approx(expected["settle_ns"], rel=1e-3)
 
 
 def test_reset_fails_when_the_node_never_settles(tmp_path):

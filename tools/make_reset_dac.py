@@ -94,10 +94,10 @@ def string(lines):
     rppd(lines, "RBOT", -300, y, "tap0", "vss", BOTTOM_LENGTH)
     text(lines, -250, y, "bottom 0.0333 of the string, 7.99 kOhm")
     y += 120
-    lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} -300 {y} 0 0 {{name=CSOURCE model=cap_cmim w=57.7u l=57.7u m=2 spiceprefix=X}}")
+    lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} -300 {y} 0 0 {{name=CSOURCE model=cap_cmim w=57.7u l=57.7u m=4 spiceprefix=X}}")
     label(lines, -300, y - 30, "vsource", right=False)
     label(lines, -300, y + 30, "vss", right=False)
-    text(lines, -250, y, "10 pF on vsource: eight generators switching together move it about 2 mV")
+    text(lines, -250, y, "20 pF on vsource, as on vreset: eight generators switching together move it about 1 mV")
 
 
 def tree(lines):

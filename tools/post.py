@@ -154,9 +154,18 @@ def measure_reset(waves, options):
         acknowledge, opening = reset_window(logic, options.all)
         settles = []
         errors = []
+        unsettled = 0
         for pixel in range(PIXELS):
-            error, _, settle = settle_pixel(waves, pixel, acknowledge, opening)
-            settles.append(settle)
+            # A pixel still outside the band when row_ack falls is counted, not fatal: the
+            # eight-together case is recorded as crosstalk, and its error at opening says how far.
+            try:
+                error, _, settle = settle_pixel(waves, pixel, acknowledge, opening)
+                settles.append(settle)
+            except MeasureError as problem:
+                if "does not settle" not in str(problem):
+                    raise
+                error = waves[f"node{pixel}"] - waves["vreset"]
+                unsettled += 1
             errors.append(value_at(time, error, opening))
 
         vreset = waves["vreset"]
@@ -165,8 +174,10 @@ def measure_reset(waves, options):
         inside = vreset[(time > acknowledge) & (time < end)]
         edges = [value_at(time, vreset, acknowledge), value_at(time, vreset, end)]
         bump = np.abs(np.concatenate([edges, inside]) - reference).max()
+        if not unsettled:
+            figures.append(("settle_all_ns", max(settles) * 1e9))
         figures += [
-            ("settle_all_ns", max(settles) * 1e9),
+            ("unsettled_all", unsettled),
             ("error_all_open_mv", max(errors, key=abs) * 1e3),
             ("bump_all_mv", bump * 1e3),
         ]

@@ -23,10 +23,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=top}
-C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {series device, cuts the branch when vin reaches vdd} 220 45 0 0 0.15 0.15 {}
+T {series device, cuts the branch once fired; gated by vin it choked the branch at the 0.5 V switching point} 220 45 0 0 0.15 0.15 {}
 T {feedback mirror} -20 170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M3 l=1.25u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
