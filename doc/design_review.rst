@@ -32,7 +32,8 @@ Findings on the plan
      - The node has its own stacked NMOS switch. The reset is latched from row_ack until row_ack
        falls, a local timer withdraws the request only after the capacitor has rejoined, and a
        half-size dummy takes up the injection.
-     - reset bench at slow: settle_ns, error_10ns_mv and error_open_mv.
+     - reset bench: settle_ns, error_10ns_mv and error_open_mv. At typical the acknowledged
+       node settles in 2.9 ns; the slow corner of the row is open.
    * - R3
      - The DAC range misses the fast and slow ends once the taps follow vdd.
      - serious
@@ -49,7 +50,9 @@ Findings on the plan
      - Eight pixels resetting together returned 35 to 43 fC each into vreset, 3 to 5% of the swing.
      - serious
      - The generator input is pulled to vss in reset, so only the node's charge reaches vreset.
-     - reset bench: settle_all_ns, bump_all_mv.
+     - reset bench: bump_all_mv, error_all_open_mv and unsettled_all. At typical vreset moved
+       by about 8 mV, and the pixels that fired a few ns after the first were not back in the 1%
+       band when row_ack fell, so the timer of the eight-together case is still open.
    * - R6
      - At slow the 2.5 nA pixel's second handshake came after 20 us.
      - serious
@@ -96,9 +99,9 @@ Cases from the second review
      - Rejoining the generator input after the 12 ns timer pulls the node down by about 50 mV,
        after the 10 ns limit.
      - serious
-     - The input is cleared for about 1 ns and rejoined at once, while the node switch stays on,
-       and the timer withdraws the request later. settle_ns is the last entry into the 1% band
-       before row_ack falls.
+     - The input is cleared for a few ns and rejoined while the node switch stays on, and the
+       timer withdraws the request later. settle_ns is the last entry into the 1% band before
+       row_ack falls.
      - reset bench (post definition of settle_ns).
    * - C3
      - The trim bench could measure the interval that still ran from the rejected trial level.
