@@ -95,3 +95,15 @@ Clock edges set the time step
 Driven from an analog pulse source through a bridge, the 100 MHz clock of trim_sar put 25,000
 edges into a 62 us run, and each one forced the whole row to a new time point. The clock now
 comes from a digital oscillator inside the cosimulation, because it drives trim_sar alone.
+
+Row runs too slow for CI
+------------------------
+
+At reltol=1e-6 a row of eight pixels costs about 9 ms of model evaluation per Newton iteration,
+and the 30 us function run took more than an hour at typical; the 62 us trim run with the
+cosimulated controller is longer still. The function and trim benches therefore stop at a
+45-minute limit in CI and their rows are pending, and the mismatch bench, forty samples of a
+90 us run, stops at one minute a sample. The open question is which element makes a row of eight
+pixels need a tolerance that a single pixel does not: a single pixel runs 60 us at reltol=1e-4,
+while eight pixels with ideal vsource and vreset lines, no DAC and no buffer, still stopped at the
+first events.

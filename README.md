@@ -34,7 +34,34 @@ All figures below come from the schematic (xschem netlists of the leaf cells, ha
 above them, estimated wire loads), simulated by `signoff sim signoff/oder.toml BENCH --corner
 CORNER`. The limits are the specification's. Rows that are not met stay in signoff/pending.
 
-RESULTS_TABLE
+| row (specification) | limit | typical | slow | fast | run | status |
+|---|---|---|---|---|---|---|
+| generator rise, 10 to 90% at 1 V/ms | 5 ns max | 0.45 ns | 1.28 ns | 0.44 ns | rise | met |
+| energy per event at 5 nA, 1.32 V | 80 fJ max | 280 fJ | no value | 496 fJ | energy | pending |
+| photodiode charge per event, beside it | (20 fC) | 19.5 fC | | 11.8 fC | energy | recorded |
+| reset settling, 1% of the swing | 10 ns max, slow | 2.9 ns | 6.2 ns | | reset | met |
+| vreset bump, eight pixels reset | (crosstalk) | 8.0 mV | 8.9 mV | | reset | recorded |
+| trimmed interval at 5 nA | 3.8 to 4.2 us | not finished | not finished | not finished | trim | pending |
+| interval spread at 1 nA, 40 samples | 3% max, slow | | not finished | | mismatch | pending |
+| mismatch yield, 40 samples | 39 of 40, slow | | not finished | | mismatch | pending |
+| dark supply current | 40 uA max, typical | 16.9 uA | | | dark | met |
+| buffer phase margin, codes 0 and 31 | 60 deg min | 80.5 deg | 78.5 deg | 80.3 deg | buffer_loop | met |
+| row function, pixels ok | 8, typical | not finished | | | function | pending |
+| row function at every corner | 8 | | not finished | not finished | function | pending |
+| model agreement | 3% max | | | | model | not built |
+| rate linearity (stretch) | 10% max | | | | linearity | not built |
+| logic bench and reset test | 0 failures | | | | logic | not built |
+| flow, violations and slack | 0, 0 ns | | | | flow | not built |
+
+The dark current splits into 11.9 uA of buffer, 5.0 uA of string and 5 nA of pixels (dark bench,
+typical). In the eight-pixel reset the first pixel to fire takes the acknowledge, and the other
+seven wait for the next one, as the handshake rule for a pixel that fires during an acknowledge
+requires; the reset bench counts them as unsettled_all (7 at slow) and records the vreset bump.
+"no value" means that the 16 us energy run at slow held fewer than three events. "not finished"
+means that the run did not complete inside its time limit: at the solver tolerance that rows of
+eight pixels need (doc/design_notes.rst), the 30 us function run takes more than an hour at
+typical, and the 62 us trim run longer. Making the row simulate at the default tolerance is the
+first open item; until then the function and trim rows stay in signoff/pending.
 
 ## Set-up and use
 
@@ -51,8 +78,8 @@ On a fresh machine, from the project root:
 | `make test` | installs pytest if needed, then runs the tests of the measurement scripts and the Icarus testbench of trim_sar |
 
 Other targets: `make netlists`, `make logic`, `make sim BENCH=reset CORNER=slow`, and
-`make signoff`, which runs `signoff run signoff/oder.toml` over every corner (about half an hour on
-8 cores). CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on every
+`make signoff`, which runs `signoff run signoff/oder.toml` over every corner (about an hour on 8
+cores, most of it in runs that stop at their time limits). CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending.
 
 ## Layout of the repository
