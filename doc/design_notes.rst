@@ -15,11 +15,10 @@ point to about 0.45 V, but it halved the subthreshold slope, and the mirror then
 dark pixel would have fired every 20 us or so.
 
 The input device's source now sits on a row line, vsource, taken from tap 20 of the DAC string
-(0.21 vdd) and held by 10 pF of cap_cmim. The switching point is vsource plus one subthreshold Vgs
-(about 0.49 V at typical), the slope is that of a single device, and the feedback at the reset
-level is in the pA range. A series switch gated by outn takes the source off vsource as the
-generator fires, and the bypass gated by fire then sends the branch current to vss, so vsource
-sees only the charge of the regeneration.
+(0.21 vdd) and held by 20 pF of cap_cmim. The switching point is vsource plus one subthreshold Vgs
+(about 0.5 V at typical in the rise bench), the slope is that of a single device, and the feedback
+at the reset level is in the pA range. The branch current of each event flows into vsource until
+the series device cuts it; the size of that disturbance is not measured yet.
 
 Slow edge while the capacitor was still attached
 ------------------------------------------------

@@ -129,6 +129,7 @@ Findings from the first simulations
        charged itself at 17 mV/us with 65 pA of light.
      - blocking
      - The input device's source sits on a row line, vsource, taken from tap 20 of the DAC
-       string (0.21 vdd) with 10 pF of cap_cmim. The switching point is then vsource plus one
-       subthreshold Vgs, and the source line follows vdd, which narrows the spread over corners.
-     - rise bench (node_at_switch_v), dark bench; the corner table is open.
+       string (0.21 vdd) with 20 pF of cap_cmim. The switching point is then vsource plus one
+       subthreshold Vgs, and the source line follows vdd.
+     - rise bench (node_at_switch_v 0.44 V slow, 0.50 V typical, 0.60 V fast at 65 pA), dark
+       bench; the table of the switching point at 5 nA against the reset range is open.

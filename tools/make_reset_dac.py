@@ -97,7 +97,7 @@ def string(lines):
     lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} -300 {y} 0 0 {{name=CSOURCE model=cap_cmim w=57.7u l=57.7u m=4 spiceprefix=X}}")
     label(lines, -300, y - 30, "vsource", right=False)
     label(lines, -300, y + 30, "vss", right=False)
-    text(lines, -250, y, "20 pF on vsource, as on vreset: eight generators switching together move it about 1 mV")
+    text(lines, -250, y, "20 pF on vsource, which takes the branch current of every event until the series device cuts it")
 
 
 def tree(lines):
