@@ -23,8 +23,8 @@ Findings on the plan
        wrong trial bit.
      - blocking
      - The falling edge of event_n toggles a flip-flop, and the synchronised toggle is counted.
-     - Icarus testbench (2 ns events at 64 clock phases, each counted once); trim bench prints
-       events_missed.
+     - Icarus testbench (2 ns events at 64 clock phases, each counted once). The trim bench
+       prints events_missed, but its run does not finish inside its CI time limit yet.
    * - R2
      - The node was reset through the disconnect switch, which closed on the edge that withdrew
        the request, so the arbiter could end the reset with the node 3.6% high.
@@ -57,7 +57,7 @@ Findings on the plan
      - At slow the 2.5 nA pixel's second handshake came after 20 us.
      - serious
      - The function bench runs 30 us at code 15.
-     - function bench at every corner.
+     - function bench at every corner, whose runs do not finish inside their CI time limit yet.
    * - R7
      - The rise bench started above the switching point that its own 65 pA ramp sets.
      - serious
@@ -108,7 +108,8 @@ Cases from the second review
      - serious
      - trim_sar asserts done one event after the last decision, so the interval that starts at
        done's event runs from the final level.
-     - Icarus testbench (both intervals after done at the final code); trim bench interval_us.
+     - Icarus testbench (both intervals after done at the final code). The trim bench's
+       interval_us is not yet measured, as its run does not finish in time.
 
 Findings from the first simulations
 -----------------------------------
