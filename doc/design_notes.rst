@@ -75,12 +75,10 @@ with the event. Four causes were found and mended in turn:
   current source and the 16 fF that this diode shows at 0.7 V reverse. The specification allows
   bench models of current and capacitance.
 - The two causes above in the generator (choke and short clear).
-- With all of these mended, runs of eight pixels still stopped at random events with the default
-  tolerance, and with reltol of 1e-3 or 1e-4, while single pixels did not. With reltol=1e-6 the
-  reset bench and the pixel row ran through. The decks now run with `method=gear reltol=1e-6
-  rshunt=1e12`. The 1 TOhm shunt puts 0.5 pA on a node at 0.5 V, a hundredth of the 65 pA of the
-  rise bench. The cost is a run about five times slower, which is why the long benches are near
-  their time limits.
+- With all of these mended, runs of eight pixels still stopped at random events at reltol 1e-4,
+  and ran only at 1e-6. A race between the clear and the generator's edge, found last, has its
+  own entry below. The 1 TOhm shunt of `rshunt=1e12` puts 0.5 pA on a node at 0.5 V, a hundredth of
+  the 65 pA of the rise bench.
 
 wrdata precision
 ----------------
@@ -88,21 +86,27 @@ wrdata precision
 At ngspice's default precision wrdata printed repeated time stamps, which the waveform reader
 rightly refuses. Every deck sets numdgt to 15 before wrdata.
 
-Clock edges set the time step
------------------------------
+Clock edges and the cosimulation
+--------------------------------
 
-Driven from an analog pulse source through a bridge, the 100 MHz clock of trim_sar put 25,000
-edges into a 62 us run, and each one forced the whole row to a new time point. The clock now
-comes from a digital oscillator inside the cosimulation, because it drives trim_sar alone.
+Driven from an analog pulse source through a bridge, the 100 MHz clock of trim_sar puts 25,000
+edges into a 62 us run, and each one forces the whole row to a new time point. Made inside the
+digital domain instead, the clock let the row take steps past cosimulation events; when such a
+step was rejected, Icarus reported time running backwards and the run was void. The clock is an
+analog source again, so its edges are breakpoints of the row.
 
-Row runs too slow for CI
-------------------------
+Clear raced the generator's own edge
+------------------------------------
 
-At reltol=1e-6 a row of eight pixels costs about 9 ms of model evaluation per Newton iteration,
-and the 30 us function run took more than an hour at typical; the 62 us trim run with the
-cosimulated controller is longer still. The function and trim benches therefore stop at a
-45-minute limit in CI and their rows are pending, and the mismatch bench, forty samples of a
-90 us run, stops at one minute a sample. The open question is which element makes a row of eight
-pixels need a tolerance that a single pixel does not: a single pixel runs 60 us at reltol=1e-4,
-while eight pixels with ideal vsource and vreset lines, no DAC and no buffer, still stopped at the
-first events.
+Rows of eight pixels still stopped at random events with reltol of 1e-4, and ran only at 1e-6,
+where a 30 us row took more than an hour. Bisection showed that the failure needed a second
+pixel on both row_req_n and the acknowledge line, and went away when the arbiter stand-in was
+slowed by six inverters. The acknowledge loop (fire, request latch, row_req_n, arbiter, row_ack,
+acknowledged latch, clear) closes in under 1 ns, so the clear began to pull the generator input
+down while the generator was still finishing its edge and its feedback still pushed the input up.
+The clear now runs from the slow fall of t1 to the slow rise of t2, so it starts a few ns after the
+reset entry, when the generator has settled. The node switch still turns on at once. With this
+fix the row of the reset bench ran at reltol 1e-4 with ideal vreset and vsource lines, but the
+whole sign-off set still stopped at 1e-4 (the rise bench at fast, the reset bench at slow), so the
+decks stay at `method=gear reltol=1e-6 rshunt=1e12`, and the function and trim runs stay longer
+than their CI time limits. Finding the rest is the first open item.

@@ -259,7 +259,7 @@ C {lab_pin.sym} 540 1490 0 1 {name=l133 sig_type=std_logic lab=rst_b}
 C {lab_pin.sym} 500 1520 0 0 {name=l134 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 540 1550 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1520 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {clear pulse, a few ns from the reset entry} -20 1690 0 0 0.3 0.3 {}
+T {clear pulse, from the fall of t1 to the rise of t2} -20 1690 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1780 0 0 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 280 1750 0 1 {name=l141 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 240 1780 0 0 {name=l142 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 280 1810 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1780 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {slow fall of t1 times the clear; a pulse of 1 ns left the generator metastable} 220 1825 0 0 0.15 0.15 {}
+T {slow fall of t1 starts the clear late, so the generator finishes its own edge first} 220 1825 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1780 0 0 {name=M37 l=6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 540 1750 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 1780 0 0 {name=l146 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 540 1810 0 1 {name=l147 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 540 1780 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {slow rise of t2, the second half of the clear delay} 480 1825 0 0 0.15 0.15 {}
+T {slow rise of t2 ends the clear a few ns later} 480 1825 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1780 0 0 {name=M38 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -294,7 +294,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1780 0 0 {name=M39 l=0.13u w=0.3u ng=1 m=1 m
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1060 1750 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 1780 0 0 {name=l154 sig_type=std_logic lab=entern}
+C {lab_pin.sym} 1020 1780 0 0 {name=l154 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1060 1810 0 1 {name=l155 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1060 1780 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -308,7 +308,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 260 1980 0 0 {name=M41 l=0.13u w=0.15u ng=1 m=1 m
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 280 1950 0 1 {name=l161 sig_type=std_logic lab=clr}
-C {lab_pin.sym} 240 1980 0 0 {name=l162 sig_type=std_logic lab=entern}
+C {lab_pin.sym} 240 1980 0 0 {name=l162 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 280 2010 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1980 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1980 0 0 {name=M42 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X

@@ -36,16 +36,16 @@ CORNER`. The limits are the specification's. Rows that are not met stay in signo
 
 | row (specification) | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| generator rise, 10 to 90% at 1 V/ms | 5 ns max | 0.45 ns | 1.28 ns | 0.44 ns | rise | met |
-| energy per event at 5 nA, 1.32 V | 80 fJ max | 280 fJ | no value | 496 fJ | energy | pending |
+| generator rise, 10 to 90% at 1 V/ms | 5 ns max | 0.47 ns | 1.28 ns | 0.44 ns | rise | met |
+| energy per event at 5 nA, 1.32 V | 80 fJ max | 288 fJ | no value | 518 fJ | energy | pending |
 | photodiode charge per event, beside it | (20 fC) | 19.5 fC | | 11.8 fC | energy | recorded |
-| reset settling, 1% of the swing | 10 ns max, slow | 2.9 ns | 6.2 ns | | reset | met |
-| vreset bump, eight pixels reset | (crosstalk) | 8.0 mV | 8.9 mV | | reset | recorded |
+| reset settling, 1% of the swing | 10 ns max, slow | | 6.2 ns | | reset | met |
+| vreset bump, eight pixels reset | (crosstalk) | | 8.3 mV | | reset | recorded |
 | trimmed interval at 5 nA | 3.8 to 4.2 us | not finished | not finished | not finished | trim | pending |
 | interval spread at 1 nA, 40 samples | 3% max, slow | | not finished | | mismatch | pending |
 | mismatch yield, 40 samples | 39 of 40, slow | | not finished | | mismatch | pending |
 | dark supply current | 40 uA max, typical | 16.9 uA | | | dark | met |
-| buffer phase margin, codes 0 and 31 | 60 deg min | 80.5 deg | 78.5 deg | 80.3 deg | buffer_loop | met |
+| buffer phase margin, codes 0 and 31 | 60 deg min | 80.5 deg | 78.9 deg | 80.9 deg | buffer_loop | met |
 | row function, pixels ok | 8, typical | not finished | | | function | pending |
 | row function at every corner | 8 | | not finished | not finished | function | pending |
 | model agreement | 3% max | | | | model | not built |
@@ -55,8 +55,9 @@ CORNER`. The limits are the specification's. Rows that are not met stay in signo
 
 The dark current splits into 11.9 uA of buffer, 5.0 uA of string and 5 nA of pixels (dark bench,
 typical). In the eight-pixel reset the first pixel to fire takes the acknowledge, and the other
-seven wait for the next one, as the handshake rule for a pixel that fires during an acknowledge
-requires; the reset bench counts them as unsettled_all (7 at slow) and records the vreset bump.
+pixels that fire after it wait for the next one, as the handshake rule for a pixel that fires
+during an acknowledge requires; the reset bench counts them as unsettled_all (1 at slow) and records
+the vreset bump.
 "no value" means that the 16 us energy run at slow held fewer than three events. "not finished"
 means that the run did not complete inside its time limit: at the solver tolerance that rows of
 eight pixels need (doc/design_notes.rst), the 30 us function run takes more than an hour at
