@@ -75,7 +75,7 @@ On a fresh machine, from the project root:
 
 | command | what it does |
 |---|---|
-| `make row` | builds the netlists and the trim logic, runs the whole row at the typical corner (function, trim and dark benches) and prints their table |
+| `make row` | builds the netlists and the trim logic, runs the whole row at the typical corner (function, trim and dark benches) and prints their table; at present the function and trim runs stop at their 30-minute limits |
 | `make test` | installs pytest if needed, then runs the tests of the measurement scripts and the Icarus testbench of trim_sar |
 
 Other targets: `make netlists`, `make logic`, `make sim BENCH=reset CORNER=slow`, and
