@@ -37,8 +37,8 @@ CORNER`. The limits are the specification's. Rows that are not met stay in signo
 | row (specification) | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
 | generator rise, 10 to 90% at 1 V/ms | 5 ns max | 0.45 ns | 1.28 ns | 0.44 ns | rise | met |
-| energy per event at 5 nA, 1.32 V | 80 fJ max | 288 fJ | no value | not recorded | energy | pending |
-| photodiode charge per event, beside it | (20 fC) | 19.5 fC | | | energy | recorded |
+| energy per event at 5 nA, 1.32 V | 80 fJ max | 288 fJ | no value | 520 fJ | energy | pending |
+| photodiode charge per event, beside it | (20 fC) | 19.5 fC | | 12.1 fC | energy | recorded |
 | reset settling, 1% of the swing | 10 ns max, slow | | 6.2 ns | | reset | met |
 | vreset bump, eight pixels reset | (crosstalk) | | 8.3 mV | | reset | recorded |
 | trimmed interval at 5 nA | 3.8 to 4.2 us | not finished | not finished | not finished | trim | pending |
