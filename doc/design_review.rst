@@ -32,8 +32,8 @@ Findings on the plan
      - The node has its own stacked NMOS switch. The reset is latched from row_ack until row_ack
        falls, a local timer withdraws the request only after the capacitor has rejoined, and a
        half-size dummy takes up the injection.
-     - reset bench: settle_ns, error_10ns_mv and error_open_mv. At typical the acknowledged
-       node settles in 2.9 ns; the slow corner of the row is open.
+     - reset bench: settle_ns, error_10ns_mv and error_open_mv. The acknowledged
+       node settles in 6.2 ns at slow (reset bench, schematic).
    * - R3
      - The DAC range misses the fast and slow ends once the taps follow vdd.
      - serious
@@ -50,9 +50,9 @@ Findings on the plan
      - Eight pixels resetting together returned 35 to 43 fC each into vreset, 3 to 5% of the swing.
      - serious
      - The generator input is pulled to vss in reset, so only the node's charge reaches vreset.
-     - reset bench: bump_all_mv, error_all_open_mv and unsettled_all. At typical vreset moved
-       by about 8 mV, and the pixels that fired a few ns after the first were not back in the 1%
-       band when row_ack fell, so the timer of the eight-together case is still open.
+     - reset bench: bump_all_mv, error_all_open_mv and unsettled_all. At slow vreset moved by
+       8.3 mV; one pixel fired after the first acknowledge and waited for the next one, as the
+       handshake rule requires (unsettled_all 1).
    * - R6
      - At slow the 2.5 nA pixel's second handshake came after 20 us.
      - serious
