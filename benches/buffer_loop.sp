@@ -19,7 +19,7 @@ rbit2 source2 code2 1k
 rbit3 source3 code3 1k
 rbit4 source4 code4 1k
 xdac vdd 0 code4 code3 code2 code1 code0 vdac vsource reset_dac
-xbuffer vdd 0 vdac vfb vout reset_buffer
+xbuffer vdd 0 vdac vfb vout pbias reset_buffer
 vinject vfb vout dc 0 ac 1
 xrow vout vdd row_load
 .ends

@@ -19,7 +19,7 @@ rbit2 source2 code2 1k
 rbit3 source3 code3 1k
 rbit4 source4 code4 1k
 xdac vdd_string 0 code4 code3 code2 code1 code0 vdac vsource reset_dac
-xbuffer vdd_buffer 0 vdac vreset vreset reset_buffer
+xbuffer vdd_buffer 0 vdac vreset vreset pbias reset_buffer
 .ends
 
 xcode0 vdac0 vreset0 reference_at_code code=0

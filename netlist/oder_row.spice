@@ -16,21 +16,21 @@ xcore vdd vdd vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 code4 code3 code2 code1 co
 
 * reset level and the generators' source line
 xdac vdd_string vss code4 code3 code2 code1 code0 vdac vsource reset_dac
-xbuffer vdd_buffer vss vdac vreset vreset reset_buffer
+xbuffer vdd_buffer vss vdac vreset vreset pbias reset_buffer
 
-* row handshake
+* row handshake and the pixels' bias
 xrow vdd_pixels vss row_req_n col_req_n0 col_req_n1 col_req_n2 col_req_n3 col_req_n4 col_req_n5 col_req_n6
-+ col_req_n7 row_ack reset ack rst_g row_handshake
++ col_req_n7 row_ack reset pbias ack rst_g vbias row_handshake
 
 * pixels
-xpixel0 vdd_pixels vss pd0 vreset vsource ack rst_g row_req_n col_req_n0 pixel
-xpixel1 vdd_pixels vss pd1 vreset vsource ack rst_g row_req_n col_req_n1 pixel
-xpixel2 vdd_pixels vss pd2 vreset vsource ack rst_g row_req_n col_req_n2 pixel
-xpixel3 vdd_pixels vss pd3 vreset vsource ack rst_g row_req_n col_req_n3 pixel
-xpixel4 vdd_pixels vss pd4 vreset vsource ack rst_g row_req_n col_req_n4 pixel
-xpixel5 vdd_pixels vss pd5 vreset vsource ack rst_g row_req_n col_req_n5 pixel
-xpixel6 vdd_pixels vss pd6 vreset vsource ack rst_g row_req_n col_req_n6 pixel
-xpixel7 vdd_pixels vss pd7 vreset vsource ack rst_g row_req_n col_req_n7 pixel
+xpixel0 vdd_pixels vss pd0 vreset vsource vbias ack rst_g row_req_n col_req_n0 pixel
+xpixel1 vdd_pixels vss pd1 vreset vsource vbias ack rst_g row_req_n col_req_n1 pixel
+xpixel2 vdd_pixels vss pd2 vreset vsource vbias ack rst_g row_req_n col_req_n2 pixel
+xpixel3 vdd_pixels vss pd3 vreset vsource vbias ack rst_g row_req_n col_req_n3 pixel
+xpixel4 vdd_pixels vss pd4 vreset vsource vbias ack rst_g row_req_n col_req_n4 pixel
+xpixel5 vdd_pixels vss pd5 vreset vsource vbias ack rst_g row_req_n col_req_n5 pixel
+xpixel6 vdd_pixels vss pd6 vreset vsource vbias ack rst_g row_req_n col_req_n6 pixel
+xpixel7 vdd_pixels vss pd7 vreset vsource vbias ack rst_g row_req_n col_req_n7 pixel
 
 * row lines, 160 um at 0.2 fF/um
 cwire_req row_req_n vss 32f
@@ -38,6 +38,7 @@ cwire_ack ack vss 32f
 cwire_rst rst_g vss 32f
 cwire_vreset vreset vss 32f
 cwire_vsource vsource vss 32f
+cwire_vbias vbias vss 32f
 
 * column stubs to the row edge, 20 um
 cwire_col0 col_req_n0 vss 4f

@@ -102,10 +102,10 @@ def failed(result, message):
 
 # rise
 
-def rise_lines(node_at_switch):
+def rise_lines(node_at_switch, peak=VDD, base=0.0):
     reset = logic(True, [(50 * NS, False), (60 * NS, True), (100 * NS, False)])
     fire = logic(False, [(20 * NS, True), (30 * NS, False), (55 * NS, True), (57 * NS, False)])
-    fire += [(500 * NS, 0.0), (510 * NS, VDD)]
+    fire += [(480 * NS, base), (500 * NS, base), (510 * NS, peak), (511 * NS, 0.0)]
     node = [(0.0, 0.0), (100 * NS, 0.2), (505 * NS, node_at_switch)]
     return {"vdd": [(0.0, VDD)], "reset": reset, "fire": fire, "node": node, "vreset": [(0.0, 0.2)]}
 
@@ -114,7 +114,21 @@ def test_rise(tmp_path):
     time, columns = sample(rise_lines(0.55), 600 * NS, 1 * NS)
     write_waves(tmp_path / "rise.txt", time, columns)
     values = figures(post("rise", folder=tmp_path))
-    assert values == pytest.approx({"rise_ns": 8.0, "node_at_switch_v": 0.55}, rel=1e-6)
+    assert values == pytest.approx({"rise_ns": 8.0, "node_at_switch_v": 0.55, "swing_v": VDD}, rel=1e-6)
+
+
+def test_rise_of_a_partial_swing(tmp_path):
+    # The output swings from 0.1 V to 0.9 of vdd, so 10 and 90% are of that swing: still 8 ns.
+    time, columns = sample(rise_lines(0.55, peak=0.9 * VDD, base=0.1), 600 * NS, 0.1 * NS)
+    write_waves(tmp_path / "rise.txt", time, columns)
+    values = figures(post("rise", folder=tmp_path))
+    assert values == pytest.approx({"rise_ns": 8.0, "node_at_switch_v": 0.55, "swing_v": 0.9 * VDD - 0.1}, rel=1e-6)
+
+
+def test_rise_fails_on_a_small_swing(tmp_path):
+    time, columns = sample(rise_lines(0.55, peak=0.65 * VDD, base=0.2), 600 * NS, 0.1 * NS)
+    write_waves(tmp_path / "rise.txt", time, columns)
+    failed(post("rise", folder=tmp_path), "less than half of vdd")
 
 
 def test_rise_fails_when_fired_below_reset_level(tmp_path):
@@ -373,10 +387,15 @@ def simulate(folder, name, lines, filters, stop, step, digits=15):
 
 def test_real_rise(tmp_path):
     lines = rise_lines(0.55)
-    lines["fire"] = lines["fire"][:-2] + [(500 * NS, 0.0), (500.01 * NS, VDD)]
+    lines["fire"] = lines["fire"][:-4] + [(500 * NS, 0.0), (500.01 * NS, VDD)]
     simulate(tmp_path, "rise", lines, {"fire": ("1k", "1p")}, "600n", "0.02n")
     values = figures(post("rise", folder=tmp_path))
-    assert values["rise_ns"] == pytest.approx(math.log(9), rel=5e-3)
+
+    # An RC edge of 1 ns reaches 1 - exp(-(5 + ln 2)) of its step by the end of the 5 ns window.
+    swing = 1 - math.exp(-(5 + math.log(2)))
+    rise = math.log((1 - 0.1 * swing) / (1 - 0.9 * swing))
+    assert values["rise_ns"] == pytest.approx(rise, rel=5e-3)
+    assert values["swing_v"] == pytest.approx(VDD * swing, rel=2e-3)
     assert values["node_at_switch_v"] == pytest.approx(0.2 + 0.35 * (500 + math.log(2) - 100) / 405, rel=1e-3)
 
 

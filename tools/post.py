@@ -21,6 +21,9 @@ CODE_BITS = 5
 LOGIC_THRESHOLD = 0.5
 RISE_LOW = 0.1
 RISE_HIGH = 0.9
+EDGE_BEFORE = 20e-9
+EDGE_AFTER = 5e-9
+MIN_EDGE_SWING = 0.5
 SETTLE_BAND = 0.01
 MIN_SWING = 50e-3
 ERROR_DELAY = 10e-9
@@ -100,15 +103,23 @@ def measure_rise(waves, options):
     release = need(last_before(logic.falling("reset"), math.inf), "reset never falls")
     switch = need(first_after(logic.rising("fire"), release),
                   f"fire never rises after the reset release at {release:.6g} s")
-    vdd = waves.at("vdd", switch)
-    rise = rise_time(waves.time, waves["fire"], RISE_LOW * vdd, RISE_HIGH * vdd, switch)
+
+    # The output does not swing rail to rail, so 10 and 90% are taken of its own swing, from its
+    # level before the event to its highest level just after it.
+    base = waves.at("fire", switch - EDGE_BEFORE)
+    after = (waves.time >= switch) & (waves.time <= switch + EDGE_AFTER)
+    peak = float(np.max(waves["fire"][after]))
+    swing = peak - base
+    if swing < MIN_EDGE_SWING * waves.at("vdd", switch):
+        raise MeasureError(f"the edge at {switch:.6g} s swings {swing:.4g} V, less than half of vdd")
+    rise = rise_time(waves.time, waves["fire"], base + RISE_LOW * swing, base + RISE_HIGH * swing, switch)
 
     node = waves.at("node", switch)
     level = waves.at("vreset", switch)
     if node <= level:
         raise MeasureError(f"node is at {node:.4g} V, not above vreset at {level:.4g} V, when fire switches "
                            f"at {switch:.6g} s, so the generator did not switch on the ramp")
-    return [("rise_ns", rise * 1e9), ("node_at_switch_v", node)]
+    return [("rise_ns", rise * 1e9), ("node_at_switch_v", node), ("swing_v", swing)]
 
 
 def reset_window(logic, start):

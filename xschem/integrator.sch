@@ -39,3 +39,11 @@ C {lab_pin.sym} 500 260 0 0 {name=l12 sig_type=std_logic lab=rst_b}
 C {lab_pin.sym} 540 290 0 1 {name=l13 sig_type=std_logic lab=node}
 C {lab_pin.sym} 540 260 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {half-size dummy, takes up the injection of M1} 480 305 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 800 230 0 1 {name=l15 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 760 260 0 0 {name=l16 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 800 290 0 1 {name=l17 sig_type=std_logic lab=vreset}
+C {lab_pin.sym} 800 260 0 1 {name=l18 sig_type=std_logic lab=vss}
+T {holds the middle at vreset while the switch is off, so the switches' injection cannot pull it below vss} 740 305 0 0 0.15 0.15 {}

@@ -9,6 +9,7 @@ C {iopin.sym} -500 40 0 0 {name=p1 lab=vss}
 C {ipin.sym} -500 80 0 0 {name=p2 lab=vin}
 C {ipin.sym} -500 120 0 0 {name=p3 lab=vfb}
 C {opin.sym} -500 160 0 0 {name=p4 lab=vout}
+C {opin.sym} -500 200 0 0 {name=p5 lab=pbias}
 T {bias} -260 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

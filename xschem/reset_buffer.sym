@@ -26,5 +26,8 @@ T {vfb} -75 24 0 0 0.2 0.2 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=vout dir=out}
 L 7 80 -30 100 -30 {}
 T {vout} 75 -36 0 1 0.2 0.2 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=pbias dir=out}
+L 7 80 -10 100 -10 {}
+T {pbias} 75 -16 0 1 0.2 0.2 {}
 T {@symname} -60 -80 0 0 0.3 0.3 {}
 T {@name} -60 55 0 0 0.2 0.2 {}

@@ -143,3 +143,36 @@ C {lab_pin.sym} 800 690 0 1 {name=l65 sig_type=std_logic lab=rst_g}
 C {lab_pin.sym} 760 720 0 0 {name=l66 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 800 750 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 720 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {ipin.sym} -600 600 0 0 {name=p40 lab=pbias}
+C {opin.sym} -600 640 0 0 {name=p41 lab=vbias}
+T {pixel bias: the buffer's bias current, copied into an NMOS diode and back into a wide PMOS diode} -20 610 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 20 670 0 1 {name=l501 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 700 0 0 {name=l502 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 730 0 1 {name=l503 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 20 700 0 1 {name=l504 sig_type=std_logic lab=vdd}
+T {copy of the buffer's resistor-fed bias, about 1 uA at typical} -40 745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 700 0 0 {name=MB2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 280 670 0 1 {name=l505 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 240 700 0 0 {name=l506 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 280 730 0 1 {name=l507 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 700 0 1 {name=l508 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=MB3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 540 670 0 1 {name=l509 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 500 700 0 0 {name=l510 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 540 730 0 1 {name=l511 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 700 0 1 {name=l512 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 700 0 0 {name=MB4 l=2u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 800 670 0 1 {name=l513 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 700 0 0 {name=l514 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 800 730 0 1 {name=l515 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 800 700 0 1 {name=l516 sig_type=std_logic lab=vdd}
+T {eight units: an eighth of the current density, so the pixels' small sources are short devices} 740 745 0 0 0.15 0.15 {}

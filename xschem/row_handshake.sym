@@ -48,12 +48,18 @@ B 5 -102.5 97.5 -97.5 102.5 {name=row_ack dir=in}
 L 7 -100 100 -80 100 {}
 T {row_ack} -75 94 0 0 0.2 0.2 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=reset dir=in}
+L 7 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=pbias dir=in}
+T {pbias} -75 134 0 0 0.2 0.2 {}
 L 7 -100 120 -80 120 {}
 T {reset} -75 114 0 0 0.2 0.2 {}
 B 5 97.5 -122.5 102.5 -117.5 {name=ack dir=out}
 L 7 80 -120 100 -120 {}
 T {ack} 75 -126 0 1 0.2 0.2 {}
 B 5 97.5 -102.5 102.5 -97.5 {name=rst_g dir=out}
+L 7 80 -80 100 -80 {}
+B 5 97.5 -82.5 102.5 -77.5 {name=vbias dir=out}
+T {vbias} 75 -86 0 1 0.2 0.2 {}
 L 7 80 -100 100 -100 {}
 T {rst_g} 75 -106 0 1 0.2 0.2 {}
 T {@symname} -60 -170 0 0 0.3 0.3 {}
