@@ -6,10 +6,18 @@
 .param code=15
 .param i0=5n i1=20n i2=2.5n i3=12.5n i4=7.5n i5=17.5n i6=10n i7=15n
 
+* Each pixel's light goes off once it has had time for 2.6 intervals at the slow
+* corner (30 fC an interval at code 15), because pixels_ok needs only two handshakes a pixel and
+* the later events of the bright pixels would cost most of the CPU time.
+.param release=2u charge=30f
+.func off(current) {release + 2.6*charge/current}
+
 xrow vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 code4 code3 code2 code1 code0 reset row_ack row_req_n
 + col_req_n0 col_req_n1 col_req_n2 col_req_n3 col_req_n4 col_req_n5 col_req_n6 col_req_n7 vreset oder_row
 xfixture vdd 0 vpd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 reset row_ack row_req_n
-+ row_fixture i0={i0} i1={i1} i2={i2} i3={i3} i4={i4} i5={i5} i6={i6} i7={i7} release=2u
++ row_fixture i0={i0} i1={i1} i2={i2} i3={i3} i4={i4} i5={i5} i6={i6} i7={i7} release={release}
++ off0={off(i0)} off1={off(i1)} off2={off(i2)} off3={off(i3)} off4={off(i4)} off5={off(i5)} off6={off(i6)}
++ off7={off(i7)}
 xcode vdd 0 code4 code3 code2 code1 code0 code_fixture code={code}
 
 .save v(vdd) v(row_ack) v(col_req_n0) v(col_req_n1) v(col_req_n2) v(col_req_n3) v(col_req_n4) v(col_req_n5)

@@ -2,15 +2,16 @@
 
 .subckt row_fixture vdd vss vpd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 reset row_ack row_req_n
 + i0=5n i1=5n i2=5n i3=5n i4=5n i5=5n i6=5n i7=5n release=2u again=1 width=200n
++ off0=1 off1=1 off2=1 off3=1 off4=1 off5=1 off6=1 off7=1
 
 * supplies: ramp, then the photodiode cathodes on their own source
 vsupply vdd vss pwl(0 0 1u {vdd})
 vcathode vpd vss pwl(0 0 1u {vdd})
 
 * photodiodes: the 16 fF that the kit's 25 um2 p+/n-well diode shows at 0.7 V reverse, with the
-* photocurrent beside it. The light comes on
-* once the supply is up and the global reset holds every node, because a photocurrent into
-* an unpowered node forward-biases the diode.
+* photocurrent beside it. The light comes on once the supply is up and the global reset holds
+* every node, because a photocurrent into an unpowered node forward-biases the diode. offK turns
+* pixel K's light off, so that a bench can stop a pixel once it has fired often enough.
 cdiode0 pd0 vpd 16f
 cdiode1 pd1 vpd 16f
 cdiode2 pd2 vpd 16f
@@ -19,14 +20,14 @@ cdiode4 pd4 vpd 16f
 cdiode5 pd5 vpd 16f
 cdiode6 pd6 vpd 16f
 cdiode7 pd7 vpd 16f
-iphoto0 vpd pd0 pwl(0 0 1u 0 1.5u {i0})
-iphoto1 vpd pd1 pwl(0 0 1u 0 1.5u {i1})
-iphoto2 vpd pd2 pwl(0 0 1u 0 1.5u {i2})
-iphoto3 vpd pd3 pwl(0 0 1u 0 1.5u {i3})
-iphoto4 vpd pd4 pwl(0 0 1u 0 1.5u {i4})
-iphoto5 vpd pd5 pwl(0 0 1u 0 1.5u {i5})
-iphoto6 vpd pd6 pwl(0 0 1u 0 1.5u {i6})
-iphoto7 vpd pd7 pwl(0 0 1u 0 1.5u {i7})
+iphoto0 vpd pd0 pwl(0 0 1u 0 1.5u {i0} {off0} {i0} {off0+1n} 0)
+iphoto1 vpd pd1 pwl(0 0 1u 0 1.5u {i1} {off1} {i1} {off1+1n} 0)
+iphoto2 vpd pd2 pwl(0 0 1u 0 1.5u {i2} {off2} {i2} {off2+1n} 0)
+iphoto3 vpd pd3 pwl(0 0 1u 0 1.5u {i3} {off3} {i3} {off3+1n} 0)
+iphoto4 vpd pd4 pwl(0 0 1u 0 1.5u {i4} {off4} {i4} {off4+1n} 0)
+iphoto5 vpd pd5 pwl(0 0 1u 0 1.5u {i5} {off5} {i5} {off5+1n} 0)
+iphoto6 vpd pd6 pwl(0 0 1u 0 1.5u {i6} {off6} {i6} {off6+1n} 0)
+iphoto7 vpd pd7 pwl(0 0 1u 0 1.5u {i7} {off7} {i7} {off7+1n} 0)
 
 * global reset, released with a 200 ps edge
 * an optional second pulse at again, for a new start of every pixel

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was brought up, with its cause and the fix
-that went in. Figures are from the schematic at the typical corner unless an entry says otherwise.
+Each entry is a failure met while the circuit was brought up, with its cause and the fix that went
+in. Figures are from the schematic at the typical corner unless an entry says otherwise. The first
+part covers the first circuit, the second the repair of the generator and the handshake.
 
 Switching point far below the reset range
 -----------------------------------------
@@ -110,3 +111,111 @@ fix the row of the reset bench ran at reltol 1e-4 with ideal vreset and vsource 
 whole sign-off set still stopped at 1e-4 (the rise bench at fast, the reset bench at slow), so the
 decks stay at `method=gear reltol=1e-6 rshunt=1e12`, and the function and trim runs stay longer
 than their CI time limits. Finding the rest is the first open item.
+
+Repair of the generator and the handshake
+=========================================
+
+Figures in this part come from one-pixel runs of the energy bench's circuit at 1.32 V and 5 nA
+(the project's energy bench, or the same circuit run by hand with the supplies of the generator
+and the handshake split further), schematic.
+
+Feedback that engaged too late
+------------------------------
+
+The first generator's feedback switch was gated by outn, the input branch's node on the mirror
+diode, which falls only by a log step per decade of current, so the feedback took over only at
+hundreds of nA and the generator drew 114 fC an event. The feedback path now stays closed from the
+reset release to the event, and only the clear opens it. The runaway then starts where the
+mirrored current passes the photocurrent.
+
+Capacitor disconnect, first tries
+---------------------------------
+
+With the feedback closed all along, the node's 61 fF kept being lifted by the feedback until the
+output flipped. An inverter on the input with a weak PMOS load tripped only at about 1 uA of branch
+current, 80 mV above the switching point, and the generator drew 51 fC. A disconnect switch gated
+by the mirror node opened gradually, because that node moves only logarithmically with the
+current, and still drew 38 fC.
+
+The disconnect now has a comparator of its own: a copy of the input device at half its W/L
+against a PMOS source of about 7 nA, whose output join_g falls once the branch carries about
+15 nA, about 2.5 I_ph/G at 5 nA. join_g opens the disconnect, turns on the finisher that pulls the
+input to vdd, and cuts the branch at its source end. Because join_g drives only gates of switches
+and the finisher, its slow fall passes no crossover current. The output inverter has its NMOS
+source on join_g, so it draws nothing while the node integrates and switches only once the input
+has snapped. The generator draws RESULT_GEN_TYP fC at typical.
+
+Sense stage with slow edges
+---------------------------
+
+Before the output inverter moved onto join_g, the output came from a current comparator with a
+weak pull-up that followed the input's slow runaway, so fire_b fell over 20 to 100 ns into the
+request latch and the output inverter. Those two drew 20 to 40 fC of crossover between them.
+
+Generator latched at power-up
+-----------------------------
+
+During the supply ramp the finisher lifted the input with vdd before anything had reset the
+generator, and the global reset held a fired pixel whose request latch then fought its reset. The
+finisher is now disabled whenever the pixel is in reset, which includes the global reset.
+
+join_g left low after the clear
+-------------------------------
+
+A restore of join_g gated by the clear alone ended with the clear, before the input was low, and
+the pixel fired again at once. join_g is now restored for the whole reset, through a PMOS that
+conducts only once the input is low, so it never fights the comparator's copy device.
+
+Reset timer
+-----------
+
+A starver with its gate on a rail cannot give the 0.1 to 0.2 uA that a 12 ns ramp of a few fF
+needs: an lv NMOS of 0.15/10 um carries 1.6 uA at slow, and a long device's channel charge, which
+moves with its drain, is larger than the ramp's own. The pixel's small current sources are now
+biased from a line, vbias, that row_handshake derives from the reset buffer's resistor-fed bias
+branch at an eighth of its current density, so they are short devices. The timer lasts 54 ns at
+slow and 1.08 V, 14 ns at typical and 5.6 ns at fast (one-pixel runs, schematic).
+
+Keepers that fought the latch
+-----------------------------
+
+The request latch's keepers fought its set and clear inputs through slow edges and drew about
+20 fC. Each keeper is now cut by the input that overrides it: the high keeper by done, the low
+keeper by the event.
+
+Reset switch's middle node below vss
+------------------------------------
+
+The two stacked switches of the integrator left their middle node floating when off, and their
+channel charge pushed it to -0.2 V at every opening. A small NMOS driven by rst_b now holds it at
+vreset while the switch is off.
+
+Time step collapse at the runaway
+---------------------------------
+
+At reltol 1e-4 the one-pixel bench stopped with "timestep too small" at the node, at the start of
+the runaway, for every setting of abstol, vntol and chgtol tried with chgtol at 1e-15 or above,
+and also with an ideal capacitor in place of the cap_cmim and an ideal bias source. With the
+feedback fed into the input, the disconnect switch carried the photocurrent one way during the
+integration and the feedback the other way once it passed the photocurrent, and the runs stopped
+where that current reversed. The feedback now enters the integration node, on the other side of
+the disconnect, and the five cases that had stopped (typical, slow at 1 nA and 1.08 V, fast at
+5 and 20 nA, 65 pA) run at chgtol 1e-16. Looser settings still stop or lose accuracy.
+
+Solver options and the cost of an event
+---------------------------------------
+
+The decks run at method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 rshunt=1e12. On the energy
+bench at typical they give RESULT_ENERGY_OPT fJ against RESULT_ENERGY_1E6 fJ at reltol 1e-6,
+within 2%. The first circuit's energy bench took 5,920 time points over its 16 us run at reltol
+1e-6 (rusage, three events); the review counted about 1,100 an event. The repaired pixel takes
+RESULT_POINTS time points an event at the chosen options (points_per_event of the energy bench),
+far above the plan's 200, so the row benches were shortened instead (design review, L4).
+
+Output dips below vss in the clear
+----------------------------------
+
+When the clear pulls the input down in about 0.1 ns, the gate overlap of the output inverter
+pulls fire_b to -76 mV for about 0.1 ns before its PMOS turns on (rise bench at typical,
+acknowledged event). This is left as it is; the rise bench takes its figure from an event that is
+not acknowledged.

@@ -134,3 +134,89 @@ Findings from the first simulations
        subthreshold Vgs, and the source line follows vdd.
      - rise bench (node_at_switch_v 0.44 V slow, 0.50 V typical, 0.60 V fast at 65 pA), dark
        bench; the table of the switching point at 5 nA against the reset range is open.
+
+Findings on the first circuit
+-----------------------------
+
+The first circuit was reviewed on its own runs, and the plan was revised after that review. The
+revision was reviewed once more (V1 to V5). Each finding, its fix and the run that now covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The feedback switch was gated by outn, which sits on a diode load, so the feedback engaged
+       only at hundreds of nA and the generator drew 114 fC an event at 5 nA.
+     - blocking
+     - The feedback path is closed from reset release to the event and only the clear opens it. A
+       comparator on a copy of the branch current (join_g) opens the capacitor disconnect once the
+       branch carries about 2.5 I_ph/G, a PMOS driven by it finishes the input's swing, and the
+       branch is cut as it falls.
+     - energy bench, generator_charge_fc (RESULT_GEN)
+   * - L2
+     - The pixel handshake of 50 devices drew about 97 fC an event through slow edges into static
+       gates.
+     - blocking
+     - A static cell of 21 devices besides its timer: a request latch whose keepers are cut by the
+       set and clear inputs, a complex reset gate, and a timer whose ramp is current-starved from a
+       pixel bias line and sensed by a precharged node with regeneration.
+     - energy bench, handshake_charge_fc (RESULT_HS)
+   * - L3
+     - Rows of eight stopped with "timestep too small" at reltol 1e-4, and ran only at 1e-6 at
+       about 1,100 time points an event.
+     - blocking
+     - Nodes pushed past a rail were mended (the reset switch's middle node is held at vreset
+       while off), and the feedback enters the integration node, so the disconnect switch never
+       carries a current that reverses (design notes). The solver options are chosen on the
+       one-pixel bench (RESULT_SOLVER).
+     - energy bench, points_per_event; the 200-point aim is not met (signoff/pending)
+   * - L4
+     - The function and trim runs stopped at their 30-minute limits in every CI run.
+     - serious
+     - Each pixel of the function bench sees light until it has had time for three and a half
+       intervals at slow; only the reference pixel is lit in the trim bench. Every bench has a
+       time limit of about twice its measured time.
+     - .ci/run (RESULT_CI)
+   * - L5
+     - vreset was still settling when the search started.
+     - serious
+     - The search starts at 11 us, after vreset has settled.
+     - trim bench, start_error_mv (RESULT_START)
+   * - L6
+     - A trim inside each mismatch sample would triple its CPU time.
+     - serious
+     - The mismatch bench runs at the code that the trim bench finds at slow, named in the deck.
+     - mismatch bench (RESULT_MISMATCH)
+   * - V1
+     - A reset timer in row_handshake deadlocks the row or cuts a late pixel's reset short.
+     - blocking
+     - The timer stays in the pixel; a pixel that fires during another's acknowledge is held in its
+       request latch until row_ack falls.
+     - reset bench (eight-together case); the directed acknowledge-overlap case is open
+   * - V2
+     - A mirror of gain 0.5 cannot lift the input to vdd within 30 fC.
+     - blocking
+     - The disconnect opens from the branch current, the branch is cut once the comparator trips,
+       and a PMOS finishes the swing.
+     - energy bench at every corner, generator_charge_fc
+   * - V3
+     - A row-level timer's charge still belongs to the event.
+     - serious
+     - The timer is in the pixel and its charge is counted with the handshake's.
+     - energy bench, handshake_charge_fc
+   * - V4
+     - The mismatch bench's CPU time was understated.
+     - serious
+     - One event a pixel from a global reset, 1.5 minutes a sample, samples in parallel.
+     - .ci/run time (RESULT_CI)
+   * - V5
+     - The switching point's own shift bends 1/interval past 10% over the stretch row's range.
+     - minor
+     - The model is to carry the logarithmic term.
+     - Open: the model is not built yet.

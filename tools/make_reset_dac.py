@@ -69,10 +69,10 @@ def mos(lines, kind, name, x, y, drain, gate, source, bulk, width, length):
         label(lines, x + dx, y + dy, nets[pin], right=(pin != "g"))
 
 
-def rppd(lines, name, x, y, plus, minus, length):
+def rppd(lines, name, x, y, plus, minus, length, body="vss"):
     lines.append(
         f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={RES_WIDTH} l={length} "
-        f"model=rppd body=vss spiceprefix=X b=0 m=1}}")
+        f"model=rppd body={body} spiceprefix=X b=0 m=1}}")
     label(lines, x, y - 30, plus, right=False)
     label(lines, x, y + 30, minus, right=False)
 
@@ -83,9 +83,11 @@ def string(lines):
     y = 0
     nodes = ["vdd"] + [f"top{unit}" for unit in range(1, TOP_UNITS)] + ["tap31"]
     for unit in range(TOP_UNITS):
-        rppd(lines, f"RTOP{unit + 1}", -300, y, nodes[unit], nodes[unit + 1], TOP_LENGTH)
+        rppd(lines, f"RTOP{unit + 1}", -300, y, nodes[unit], nodes[unit + 1], TOP_LENGTH, body="vdd")
         y += 80
-    text(lines, -250, 0, "top 0.6917 of the string, 8 units of 20.7 kOhm")
+    text(lines, -250, 0, "top 0.6917 of the string, 8 units of 20.7 kOhm, over an n-well on vdd")
+    text(lines, -250, 20, "On the substrate these see up to the whole supply, and the row's runs stopped there with "
+                          "timestep too small")
     for tap in range(TAPS - 1, 0, -1):
         rppd(lines, f"RU{tap}", -300, y, tap_net(tap), tap_net(tap - 1), UNIT_LENGTH)
         if tap == TAPS - 1:
