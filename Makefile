@@ -49,3 +49,9 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Pixel layout and its netlist for LVS
+include layout/layout.mk
+
+# Corner crossings and the benches without rows
+include crossings.mk

@@ -6,10 +6,10 @@
 .param code=15
 .param i0=5n i1=20n i2=2.5n i3=12.5n i4=7.5n i5=17.5n i6=10n i7=15n
 
-* Each pixel's light goes off once it has had time for 2.6 intervals at the slow
-* corner (30 fC an interval at code 15), because pixels_ok needs only two handshakes a pixel and
-* the later events of the bright pixels would cost most of the CPU time.
-.param release=2u charge=30f
+* Each pixel's light goes off once it has had time for 2.6 intervals, because pixels_ok needs only
+* two handshakes a pixel and the later events of the bright pixels would cost most of the CPU
+* time. An interval at code 15 takes about 30 fC at 1.08 V (slow) and 18 fC at 1.32 V (fast).
+.param release=2u charge={30f - 50f*(vdd - 1.08)}
 .func off(current) {release + 2.6*charge/current}
 
 xrow vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 code4 code3 code2 code1 code0 reset row_ack row_req_n

@@ -25,7 +25,9 @@ iextra7 vpd pd7 pwl(0 0 5u 0 5.001u 3n)
 .save v(vdd) v(row_ack) v(vreset) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
 
 .control
-tran 10n 11u 0 50n
+* At slow the eight pixels fire about 5.3 us after the global reset, near 10.8 us, and the
+* vreset bump is read until 200 ns after row_ack falls.
+tran 10n 12u 0 50n
 let node0 = v(pd0)
 let node1 = v(pd1)
 let node2 = v(pd2)

@@ -21,7 +21,7 @@ xloop vdd 0 col_req_n0 code4 code3 code2 code1 code0 start done seen range_error
 + v(vreset) v(xrow.xcore.vdac)
 
 .control
-tran 10n 72u 0 50n
+tran 10n 64u 0 50n
 
 * buffer error when the search starts
 let error = v(vreset) - v(xrow.xcore.vdac)

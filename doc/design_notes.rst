@@ -115,9 +115,9 @@ than their CI time limits. Finding the rest is the first open item.
 Repair of the generator and the handshake
 =========================================
 
-Figures in this part come from one-pixel runs of the energy bench's circuit at 1.32 V and 5 nA
-(the project's energy bench, or the same circuit run by hand with the supplies of the generator
-and the handshake split further), schematic.
+Figures in this part come from one-pixel runs of the energy bench's circuit at 1.32 V and 5 nA (the
+project's energy bench, or the same circuit run outside the sign-off with the supplies of the
+generator and the handshake split further), schematic.
 
 Feedback that engaged too late
 ------------------------------
@@ -143,7 +143,7 @@ against a PMOS source of about 7 nA, whose output join_g falls once the branch c
 input to vdd, and cuts the branch at its source end. Because join_g drives only gates of switches
 and the finisher, its slow fall passes no crossover current. The output inverter has its NMOS
 source on join_g, so it draws nothing while the node integrates and switches only once the input
-has snapped. The generator draws RESULT_GEN_TYP fC at typical.
+has snapped. The generator draws 31.9 fC an event at typical (energy bench).
 
 Sense stage with slow edges
 ---------------------------
@@ -158,6 +158,19 @@ Generator latched at power-up
 During the supply ramp the finisher lifted the input with vdd before anything had reset the
 generator, and the global reset held a fired pixel whose request latch then fought its reset. The
 finisher is now disabled whenever the pixel is in reset, which includes the global reset.
+
+Finisher leaking into the node
+------------------------------
+
+The finisher was a single 0.3/0.13 um PMOS between the input and a switch to vdd, off during the
+integration with its gate at vdd. At fast and 70 C it leaked 0.85 nA into the node through the
+closed disconnect (leakage bench), four times the 200 pA at which the linearity row starts, and the
+dark current alone fired the pixel every few microseconds. A pair of 0.3/0.3 um devices in series
+brought the leakage to 75 pA, but their gates on join_g added about 4 fJ an event and put the
+typical energy at 81.2 fJ. The finisher is now two 0.15/0.45 um devices in series below the
+0.15/0.13 um switch: 43.7 pA at fast and 77.0 fJ at typical (leakage and energy benches, run
+outside CI with `signoff sim`). The leakage bench measures everything on the node, so the reset
+switch's own share of the 20 pA budget is not separated.
 
 join_g left low after the clear
 -------------------------------
@@ -206,11 +219,80 @@ Solver options and the cost of an event
 ---------------------------------------
 
 The decks run at method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 rshunt=1e12. On the energy
-bench at typical they give RESULT_ENERGY_OPT fJ against RESULT_ENERGY_1E6 fJ at reltol 1e-6,
-within 2%. The first circuit's energy bench took 5,920 time points over its 16 us run at reltol
-1e-6 (rusage, three events); the review counted about 1,100 an event. The repaired pixel takes
-RESULT_POINTS time points an event at the chosen options (points_per_event of the energy bench),
-far above the plan's 200, so the row benches were shortened instead (design review, L4).
+bench's circuit at typical they give 77.3 fJ against 77.4 fJ at reltol 1e-6 (one-pixel runs outside
+the sign-off), within 2%. The first circuit's energy bench took 5,920 time points over its 16 us
+run at reltol 1e-6 (rusage, three events); the review counted about 1,100 an event. The repaired
+pixel takes 1,139 time points an event at the chosen options (points_per_event of the energy
+bench), far above the plan's 200, so the row benches were shortened instead (design review, L4).
+
+Clock inside the cosimulation, outputs on a strobe
+--------------------------------------------------
+
+With the 100 MHz clock as an analog source, the trim run at typical had not finished after 50
+minutes. The clock now runs inside trim_sar's cosimulation wrapper again. Its outputs changed
+about 25 ns after each event, in the middle of a step that ngspice then cut back, and Icarus
+reported a time reversal each time (25 to 29 a run), which the sign-off counts as a failed run.
+Delaying the outputs by 300 ns only moved the reversals into longer steps. The wrapper now
+passes its outputs on only at the edges of a 10 MHz strobe from the bench, which ngspice meets
+as time points, so a code or event flag reaches the row at most 50 ns late. The cosimulation
+test (tests/cases) runs the search on recorded event times and fails on any time reversal.
+
+Pixel layout after the finisher change
+--------------------------------------
+
+The longer finisher pair made the second PMOS row of the generator 1.6 um longer, and its
+source and drain stubs then crossed the stubs that the row above drops into the same channel
+(two shorts found by LVS, metal1 and metal2 spacing errors found by DRC). The clear inverter's
+PMOS moved to the top PMOS row, the node and cn tracks moved to the channel slots nearest their
+devices, and the stubs of 0.45 um devices stand 0.14 um further out, clear of their wider gate
+contact. The drawn input net carries about 17 fF of wiring (extracted, slow), about three times
+its device load, and with the weaker finisher the extracted rise is 6.3 ns at slow against the
+5 ns limit (pixel configuration, extracted). The input's wiring is the next layout item.
+
+Reset bench ending inside the eight-pixel case
+-----------------------------------------------
+
+After the finisher change the eight pixels of the reset bench's second case fire about 5.3 us after
+the global reset at slow, and row_ack fell at 10.81 us. The bump of vreset is read until 200 ns
+after that, past the end of the 11 us run, so the post script refused the run and the row had no
+value. The run now lasts 12 us.
+
+Benches with one event a pixel
+------------------------------
+
+At code 25 the eight pixels at 1 nA first fire 14 to 19 us after the release at 11 us (slow), and
+the fastest fire again near 39 us. A 40 us run then cost about 13 minutes a sample, and a 30 us
+run left a slow pixel unfired, which counts as a failed handshake. The bench now has a latch per
+pixel, cleared by the global reset and set by the pixel's first request, that draws the
+photocurrent back out of the node, so each pixel fires once as the plan asks, and the run lasts
+45 us. A sample still takes about 14 minutes on one core, because each event there costs about
+2,200 time points.
+
+The overlap bench turned its two pixels' light off at a fixed time, fitted to the first circuit's
+intervals. After the finisher change the first event after the global reset comes 2.4 us after the
+release at slow, against 1.8 us between later events, so the light went off before either pixel
+fired and the directed case had no event. The overlap bench now uses the same latch, and its run
+lasts 6 us.
+
+Stalled events at 1 nA and slow
+-------------------------------
+
+In the mismatch bench at slow (1.08 V, 0 C, code 25) the eight nodes ramp together within 1 mV up
+to about 0.43 V, but the events then come 14.0 to 19.3 us after the release: the pixels' intervals
+spread by 6.4% and 11.6% inside the two samples run, against the 3% limit, although the ratio that
+the row takes happened to spread by only 1.38% over those two samples. The second sample, run again
+outside the sign-off with the generators' nodes saved, shows where the time goes. Once the branch
+current nears the comparator's trip, join_g falls to about 0.85 V and stops there: that is low
+enough to open the disconnect switch, whose source sits at the input's 0.51 V, but not low enough
+for the finisher's PMOS pair to pull the input up. The input then stays at 0.51 V while the node,
+cut off from it, keeps rising; in pixel 4 join_g crept from 0.90 to 0.81 V over 4 us while the node
+rose from 0.56 to 0.81 V, and only then did the generator switch. How long a pixel stays in this
+state depends on the thresholds of its comparator, switch and finisher, so the stall turns device
+mismatch into interval spread. At slow the switching point at 5 nA is also 0.636 V (switching
+bench), above the plan's 0.59 V, which leaves the disconnect switch little gate drive. The finisher
+was made weaker to cut its leakage ("Finisher leaking into the node"); the fix has to make the
+input's pull-up take over before the disconnect opens, without bringing that leakage back. The
+interval spread row stays pending.
 
 Output dips below vss in the clear
 ----------------------------------

@@ -23,8 +23,8 @@ Findings on the plan
        wrong trial bit.
      - blocking
      - The falling edge of event_n toggles a flip-flop, and the synchronised toggle is counted.
-     - Icarus testbench (2 ns events at 64 clock phases, each counted once). The trim bench
-       prints events_missed, but its run does not finish inside its CI time limit yet.
+     - Icarus testbench (2 ns events at 64 clock phases, each counted once), and the trim bench's
+       events_missed: 0 at typical, slow and fast (trim bench, schematic).
    * - R2
      - The node was reset through the disconnect switch, which closed on the edge that withdrew
        the request, so the arbiter could end the reset with the node 3.6% high.
@@ -33,13 +33,15 @@ Findings on the plan
        falls, a local timer withdraws the request only after the capacitor has rejoined, and a
        half-size dummy takes up the injection.
      - reset bench: settle_ns, error_10ns_mv and error_open_mv. The acknowledged
-       node settles in 6.2 ns at slow (reset bench, schematic).
+       node settles in 6.9 ns at slow and is 0.46 mV off at 10 ns (reset bench, schematic).
    * - R3
      - The DAC range misses the fast and slow ends once the taps follow vdd.
      - serious
      - C_int 45 fF and a range of 0.04 to 0.37 V at 1.2 V, range_error at code 0 or 31.
-     - Open at slow and fast: the trim bench runs at every corner, and the corner table of the
-       switching point is the next piece of work (see G1 below).
+     - trim bench at every corner (code 9 and 4.01 us at typical, code 25 and 3.97 us at slow,
+       code 0 and 3.92 us at fast, schematic), and the switching bench of `make crossings`
+       (see G1 below). At fast the trim lands at code 0, and at fast, 70 C and 1.08 V the needed
+       level lies below code 0; that crossing is open (signoff/pending, trim_range_fast_hot_low).
    * - R4
      - With the photodiode cathode on the pixel supply each event drew 20 fC more, and the
        generator input was 12 to 18 fF, so the event cost about 110 fJ.
@@ -51,13 +53,14 @@ Findings on the plan
      - serious
      - The generator input is pulled to vss in reset, so only the node's charge reaches vreset.
      - reset bench: bump_all_mv, error_all_open_mv and unsettled_all. At slow vreset moved by
-       8.3 mV; one pixel fired after the first acknowledge and waited for the next one, as the
-       handshake rule requires (unsettled_all 1).
+       1.4 mV over the first acknowledge of the eight-pixel case; the seven pixels that fired
+       after it waited for the next one, as the handshake rule requires (unsettled_all 7). The
+       bump of the global reset, which resets all eight at once, is not measured.
    * - R6
      - At slow the 2.5 nA pixel's second handshake came after 20 us.
      - serious
      - The function bench runs 30 us at code 15.
-     - function bench at every corner, whose runs do not finish inside their CI time limit yet.
+     - function bench at every corner: all 8 pixels ok at typical, slow and fast (schematic).
    * - R7
      - The rise bench started above the switching point that its own 65 pA ramp sets.
      - serious
@@ -68,12 +71,15 @@ Findings on the plan
      - A long-channel reset switch cannot settle in 10 ns at slow.
      - serious
      - Two stacked minimum-length switches of W 0.3 um.
-     - reset bench at slow. The leakage hold at fast is open.
+     - reset bench at slow (6.9 ns). The leakage bench of `make crossings` gives the node's whole
+       leakage with the switch off, 43.7 pA at fast; the switch's own share is not separated, and
+       the item is open (signoff/pending, node_leakage).
    * - R9
      - The string and the buffer exceed their budgets at fast.
      - minor
      - String of 240 kOhm; the budgets hold at typical and every corner is reported.
-     - dark bench at typical (buffer_ua, string_ua); the other corners are open.
+     - dark bench (buffer_ua, string_ua): 11.9 and 5.01 uA at typical, 16.1 and 6.1 uA at fast,
+       8.6 and 4.1 uA at slow (`make crossings`). The string is 0.2% over its 5 uA at typical.
 
 Cases from the second review
 ----------------------------
@@ -94,7 +100,9 @@ Cases from the second review
      - A pixel drives row_req_n and its col_req_n only from a request that was latched while
        row_ack was low (the drive latch of pixel_handshake); a pixel that fires during the
        acknowledge keeps its event and drives the lines once row_ack has fallen.
-     - Open: the directed case with a second pixel firing inside the acknowledge is not run yet.
+     - overlap bench: pixel 1 fires inside pixel 0's acknowledge, holds its event, requests
+       0.38 ns (typical), 0.69 ns (slow) and 0.26 ns (fast) after row_ack falls, and both pixels
+       complete their handshakes at every corner (schematic).
    * - C2
      - Rejoining the generator input after the 12 ns timer pulls the node down by about 50 mV,
        after the 10 ns limit.
@@ -108,8 +116,8 @@ Cases from the second review
      - serious
      - trim_sar asserts done one event after the last decision, so the interval that starts at
        done's event runs from the final level.
-     - Icarus testbench (both intervals after done at the final code). The trim bench's
-       interval_us is not yet measured, as its run does not finish in time.
+     - Icarus testbench (both intervals after done at the final code), and the trim bench's
+       interval_us, taken from the interval that starts at done's event.
 
 Findings from the first simulations
 -----------------------------------
@@ -132,8 +140,19 @@ Findings from the first simulations
      - The input device's source sits on a row line, vsource, taken from tap 20 of the DAC
        string (0.21 vdd) with 20 pF of cap_cmim. The switching point is then vsource plus one
        subthreshold Vgs, and the source line follows vdd.
-     - rise bench (node_at_switch_v 0.44 V slow, 0.50 V typical, 0.60 V fast at 65 pA), dark
-       bench; the table of the switching point at 5 nA against the reset range is open.
+     - rise bench (node_at_switch_v 0.47 V typical, 0.66 V slow, 0.46 V fast at 65 pA), and the
+       switching bench of `make crossings`, which finds the reset level for 4.0 us at 5 nA at each
+       crossing: 0.136 V typical, 0.272 V slow, 0.037 V fast, against a DAC range of 0.04 to
+       0.37 V at typical (schematic).
+   * - G2
+     - At 1 nA, 1.08 V and 0 C the generators of the eight pixels switch 14.0 to 19.3 us after
+       the release although their nodes ramp together, spreads of 6.4% and 11.6% inside the two
+       samples run, against the 3% limit; one node rose to 0.83 V before its event.
+     - serious
+     - Open. The comparator's output stops halfway, low enough to open the disconnect but not
+       low enough for the weakened finisher, so the input stalls while the node rises on (design
+       notes, "Stalled events at 1 nA and slow"); the input's pull-up has to take over first.
+     - mismatch bench at slow (two samples); interval_spread stays in signoff/pending.
 
 Findings on the first circuit
 -----------------------------
@@ -158,7 +177,8 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
        comparator on a copy of the branch current (join_g) opens the capacitor disconnect once the
        branch carries about 2.5 I_ph/G, a PMOS driven by it finishes the input's swing, and the
        branch is cut as it falls.
-     - energy bench, generator_charge_fc (RESULT_GEN)
+     - energy bench, generator_charge_fc: 31.9 fC at typical, 30.2 at slow, 42.9 at fast, all at
+       1.32 V, against the plan's 30 (schematic)
    * - L2
      - The pixel handshake of 50 devices drew about 97 fC an event through slow edges into static
        gates.
@@ -166,7 +186,8 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
      - A static cell of 21 devices besides its timer: a request latch whose keepers are cut by the
        set and clear inputs, a complex reset gate, and a timer whose ramp is current-starved from a
        pixel bias line and sensed by a precharged node with regeneration.
-     - energy bench, handshake_charge_fc (RESULT_HS)
+     - energy bench, handshake_charge_fc: 26.4 fC at typical, 23.0 at slow, 37.0 at fast, against
+       the plan's 18 with the timer (schematic)
    * - L3
      - Rows of eight stopped with "timestep too small" at reltol 1e-4, and ran only at 1e-6 at
        about 1,100 time points an event.
@@ -174,31 +195,33 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
      - Nodes pushed past a rail were mended (the reset switch's middle node is held at vreset
        while off), and the feedback enters the integration node, so the disconnect switch never
        carries a current that reverses (design notes). The solver options are chosen on the
-       one-pixel bench (RESULT_SOLVER).
+       one-pixel bench: gear, reltol 1e-4, abstol 1e-15, chgtol 1e-18.
      - energy bench, points_per_event; the 200-point aim is not met (signoff/pending)
    * - L4
      - The function and trim runs stopped at their 30-minute limits in every CI run.
      - serious
-     - Each pixel of the function bench sees light until it has had time for three and a half
-       intervals at slow; only the reference pixel is lit in the trim bench. Every bench has a
-       time limit of about twice its measured time.
-     - .ci/run (RESULT_CI)
+     - Each pixel of the function bench sees light until it has had time for 2.6 intervals at
+       its corner's supply; only the reference pixel is lit in the trim bench. Every bench has a
+       time limit of two to three times its measured time.
+     - .ci/run; the function runs take 15 to 25 minutes a corner on one core against the plan's
+       10, and the item stays open (signoff/pending, event_cost)
    * - L5
      - vreset was still settling when the search started.
      - serious
      - The search starts at 11 us, after vreset has settled.
-     - trim bench, start_error_mv (RESULT_START)
+     - trim bench, start_error_mv
    * - L6
      - A trim inside each mismatch sample would triple its CPU time.
      - serious
      - The mismatch bench runs at the code that the trim bench finds at slow, named in the deck.
-     - mismatch bench (RESULT_MISMATCH)
+     - mismatch bench at code 25, the code of the trim run at slow (trim bench, schematic); each
+       pixel fires once from the global reset
    * - V1
      - A reset timer in row_handshake deadlocks the row or cuts a late pixel's reset short.
      - blocking
      - The timer stays in the pixel; a pixel that fires during another's acknowledge is held in its
        request latch until row_ack falls.
-     - reset bench (eight-together case); the directed acknowledge-overlap case is open
+     - overlap bench at every corner, and the reset bench's eight-together case
    * - V2
      - A mirror of gain 0.5 cannot lift the input to vdd within 30 fC.
      - blocking
@@ -214,7 +237,8 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
      - The mismatch bench's CPU time was understated.
      - serious
      - One event a pixel from a global reset, 1.5 minutes a sample, samples in parallel.
-     - .ci/run time (RESULT_CI)
+     - .ci/run time; a sample takes about 14 minutes on one core at slow, against the plan's 1.5
+       (event_cost in signoff/pending)
    * - V5
      - The switching point's own shift bends 1/interval past 10% over the stretch row's range.
      - minor

@@ -279,12 +279,82 @@ def measure_mismatch(waves, options):
     return figures
 
 
+# overlap: a second pixel fires inside the first pixel's acknowledge
+
+OVERLAP_PIXELS = (0, 1)
+Overlap = namedtuple("Overlap", "event request acknowledge withdrawal drop")
+
+
+def overlap_handshakes(logic, pixel, release):
+    """One handshake for each event of the pixel after release, with None from the first phase that is missing."""
+    events = logic.falling(f"fire{pixel}")
+    events = events[events > release]
+    arms = logic.rising(f"fire{pixel}")
+    requests = logic.falling(f"col_req_n{pixel}")
+    withdrawals = logic.rising(f"col_req_n{pixel}")
+    acknowledges = logic.rising("row_ack")
+    drops = logic.falling("row_ack")
+
+    # The request trails the generator's output by only 0.25 ns at fast, so it is looked for from
+    # the moment that the generator was last armed rather than from the event itself.
+    found = []
+    for event in events:
+        armed = last_before(arms, event)
+        request = first_after(requests, -math.inf if armed is None else armed)
+        if request is None:
+            found.append(Overlap(event, None, None, None, None))
+            continue
+        acknowledge = first_after(acknowledges, request)
+        withdrawal = first_after(withdrawals, request)
+        if acknowledge is None or withdrawal is None or withdrawal < acknowledge:
+            found.append(Overlap(event, request, acknowledge, None, None))
+            continue
+        drop = first_after(drops, acknowledge)
+        if drop is not None and drop < withdrawal:
+            drop = None
+        found.append(Overlap(event, request, acknowledge, withdrawal, drop))
+    return found
+
+
+def measure_overlap(waves, options):
+    logic = Logic(waves)
+
+    # Edges during the supply ramp are not events, so only those after the global reset count.
+    release = last_before(logic.falling("reset"), math.inf)
+    if release is None:
+        raise MeasureError("reset never falls")
+    every = {pixel: overlap_handshakes(logic, pixel, release) for pixel in OVERLAP_PIXELS}
+    missing = sum(shake.drop is None for found in every.values() for shake in found)
+
+    # The pixel whose first event comes first is the one acknowledged, whichever it is.
+    # An acknowledge that never falls still counts as one that the second event fell inside.
+    fired = [pixel for pixel in OVERLAP_PIXELS if every[pixel]]
+    inside = 0
+    delay = None
+    if len(fired) == 2:
+        first, second = sorted(fired, key=lambda pixel: every[pixel][0].event)
+        rise = every[first][0].acknowledge
+        follower = every[second][0]
+        if rise is not None and follower.event > rise:
+            fall = first_after(logic.falling("row_ack"), rise)
+            if fall is None or follower.event < fall:
+                inside = 1
+            if inside and fall is not None and follower.request is not None:
+                delay = follower.request - fall
+
+    figures = [("fired_inside_ack", inside), ("handshakes_missing", missing)]
+    if delay is not None:
+        figures.append(("ack_fall_to_request_ns", delay * 1e9))
+    return figures
+
+
 BENCHES = {
     "rise": measure_rise,
     "reset": measure_reset,
     "trim": measure_trim,
     "function": measure_function,
     "mismatch": measure_mismatch,
+    "overlap": measure_overlap,
 }
 
 

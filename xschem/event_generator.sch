@@ -124,83 +124,91 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 830 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 860 0 0 {name=l54 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 20 890 0 1 {name=l55 sig_type=std_logic lab=fin}
+C {lab_pin.sym} 20 890 0 1 {name=l55 sig_type=std_logic lab=fin2}
 C {lab_pin.sym} 20 860 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {no pull-up on the input in reset} -40 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 860 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 860 0 0 {name=M25 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 280 830 0 1 {name=l57 sig_type=std_logic lab=fin}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 280 830 0 1 {name=l57 sig_type=std_logic lab=fin2}
 C {lab_pin.sym} 240 860 0 0 {name=l58 sig_type=std_logic lab=join_g}
-C {lab_pin.sym} 280 890 0 1 {name=l59 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 280 890 0 1 {name=l59 sig_type=std_logic lab=fin}
 C {lab_pin.sym} 280 860 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {finishes the input's swing to vdd, C_in dV from vdd instead of through the mirror} 220 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 860 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {stacked with M15 and long, as a single 0.3/0.13 leaks 0.8 nA into the node at fast and 70 C} 220 905 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 860 0 0 {name=M15 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 540 830 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 860 0 0 {name=l62 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 540 890 0 1 {name=l63 sig_type=std_logic lab=fire_b}
+C {lab_pin.sym} 540 830 0 1 {name=l61 sig_type=std_logic lab=fin}
+C {lab_pin.sym} 500 860 0 0 {name=l62 sig_type=std_logic lab=join_g}
+C {lab_pin.sym} 540 890 0 1 {name=l63 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 540 860 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {output inverter} 480 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 860 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {finishes the input's swing to vdd, C_in dV from vdd instead of through the mirror} 480 905 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 860 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 800 830 0 1 {name=l65 sig_type=std_logic lab=fire_b}
+C {lab_pin.sym} 800 830 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 860 0 0 {name=l66 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 800 890 0 1 {name=l67 sig_type=std_logic lab=join_g}
-C {lab_pin.sym} 800 860 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {its source on join_g, so it draws nothing while the node integrates} 740 905 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 890 0 1 {name=l67 sig_type=std_logic lab=fire_b}
+C {lab_pin.sym} 800 860 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {output inverter} 740 905 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 860 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1060 830 0 1 {name=l69 sig_type=std_logic lab=fire_b}
+C {lab_pin.sym} 1020 860 0 0 {name=l70 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1060 890 0 1 {name=l71 sig_type=std_logic lab=join_g}
+C {lab_pin.sym} 1060 860 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {its source on join_g, so it draws nothing while the node integrates} 1000 905 0 0 0.15 0.15 {}
 T {clear of the input} -20 1030 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 20 1090 0 1 {name=l69 sig_type=std_logic lab=vin}
-C {lab_pin.sym} -20 1120 0 0 {name=l70 sig_type=std_logic lab=clr}
-C {lab_pin.sym} 20 1150 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1120 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1090 0 1 {name=l73 sig_type=std_logic lab=vin}
+C {lab_pin.sym} -20 1120 0 0 {name=l74 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 20 1150 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1120 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {pulls the input to vss, so its charge never reaches vreset} -40 1165 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1120 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 280 1090 0 1 {name=l73 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 1120 0 0 {name=l74 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 280 1150 0 1 {name=l75 sig_type=std_logic lab=clr_b}
-C {lab_pin.sym} 280 1120 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 1090 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 1120 0 0 {name=l78 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 280 1150 0 1 {name=l79 sig_type=std_logic lab=clr_b}
+C {lab_pin.sym} 280 1120 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {clr_b = nand(rst, vin): the clear starts with the reset} 220 1165 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1120 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 540 1090 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 1120 0 0 {name=l78 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 540 1150 0 1 {name=l79 sig_type=std_logic lab=clr_b}
-C {lab_pin.sym} 540 1120 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1090 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1120 0 0 {name=l82 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 540 1150 0 1 {name=l83 sig_type=std_logic lab=clr_b}
+C {lab_pin.sym} 540 1120 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {and ends by itself once the input is low} 480 1165 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1120 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 800 1090 0 1 {name=l81 sig_type=std_logic lab=clr_b}
-C {lab_pin.sym} 760 1120 0 0 {name=l82 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 800 1150 0 1 {name=l83 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 800 1120 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1090 0 1 {name=l85 sig_type=std_logic lab=clr_b}
+C {lab_pin.sym} 760 1120 0 0 {name=l86 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 800 1150 0 1 {name=l87 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 800 1120 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1120 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1060 1090 0 1 {name=l85 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 1020 1120 0 0 {name=l86 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1060 1150 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1120 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1090 0 1 {name=l89 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1020 1120 0 0 {name=l90 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1060 1150 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1120 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1120 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1320 1090 0 1 {name=l89 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1120 0 0 {name=l90 sig_type=std_logic lab=clr_b}
-C {lab_pin.sym} 1320 1150 0 1 {name=l91 sig_type=std_logic lab=clr}
-C {lab_pin.sym} 1320 1120 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 1090 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 1120 0 0 {name=l94 sig_type=std_logic lab=clr_b}
+C {lab_pin.sym} 1320 1150 0 1 {name=l95 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 1320 1120 0 1 {name=l96 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1290 0 0 {name=M24 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 20 1260 0 1 {name=l93 sig_type=std_logic lab=clr}
-C {lab_pin.sym} -20 1290 0 0 {name=l94 sig_type=std_logic lab=clr_b}
-C {lab_pin.sym} 20 1320 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1290 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1260 0 1 {name=l97 sig_type=std_logic lab=clr}
+C {lab_pin.sym} -20 1290 0 0 {name=l98 sig_type=std_logic lab=clr_b}
+C {lab_pin.sym} 20 1320 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1290 0 1 {name=l100 sig_type=std_logic lab=vss}

@@ -206,10 +206,10 @@ C {lab_pin.sym} 760 860 0 0 {name=l98 sig_type=std_logic lab=done}
 C {lab_pin.sym} 800 890 0 1 {name=l99 sig_type=std_logic lab=t}
 C {lab_pin.sym} 800 860 0 1 {name=l100 sig_type=std_logic lab=vdd}
 T {stops the ramp once done, which saves its charge} 740 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 860 0 0 {name=C1 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 860 0 0 {name=C1 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 830 0 0 {name=l101 sig_type=std_logic lab=t}
 C {lab_pin.sym} 1040 890 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {2.1 fF, the smallest cap_cmim: 12 ns or more at slow to the sense threshold} 1000 905 0 0 0.15 0.15 {}
+T {2.1 fF, near the smallest cap_cmim of 1.30 um2: 12 ns or more at slow to the sense threshold} 1000 905 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 860 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}

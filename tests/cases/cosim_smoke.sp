@@ -7,11 +7,11 @@ trim_sar cosimulation smoke test
 .temp 27
 .option method=gear reltol=1e-4
 
-* Supply, clock, reset and start
+* Supply, reset, start and the 10 MHz output strobe; the 100 MHz clock runs inside the cosimulation
 Vdd vdd 0 PWL(0 0 100n {vdd})
-Vclk clk 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
 Vrst rst_n 0 PWL(0 0 150n 0 150.1n {vdd})
 Vstart start 0 PWL(0 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0)
+Vstrobe strobe 0 PULSE(0 {vdd} 0 100p 100p 49.9n 100n)
 
 * Reference events
 * The times follow a pixel whose interval is 4.0 us * (1 + 1.1 * (12.148 - code) / 31), where each
@@ -37,12 +37,12 @@ Vevent event_n 0 PWL(0 {vdd}
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
-Ainputs [clk rst_n start event_n] [dclk drst_n dstart devent_n] to_digital
+Ainputs [rst_n start event_n strobe] [drst_n dstart devent_n dstrobe] to_digital
 
 * Controller
 * sim_args is taken from the working directory, so the deck runs from the repository root.
 .model trim_sar_cosim d_cosim simulation="ivlng" delay=100p sim_args=["build/logic/trim_sar_cosim.vvp"]
-Atrim [dclk drst_n dstart devent_n]
+Atrim [dstrobe drst_n dstart devent_n]
 + [dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone drange_error dseen] trim_sar_cosim
 
 Aoutputs [dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone drange_error dseen]

@@ -25,49 +25,83 @@ The event generator is the complement of Fig. 3 in "A Biomorphonic Digital Image
 (Section III-C): an NMOS input device whose current, mirrored by a PMOS pair, is fed back into
 its own gate, with the integration capacitor disconnected as the output falls. Its source sits on
 the vsource line from the DAC string, so the switching point is one subthreshold Vgs above a level
-that follows vdd. The design and the faults found on the way are in doc/design_notes.rst, and the
-review of the plan in doc/design_review.rst.
+that follows vdd. The design and the faults found on the way are in the design notes, and the
+review of the plan in the design review (both in doc/).
 
 ## Results
 
-All figures below come from the schematic (xschem netlists of the leaf cells, hand-written SPICE
-above them, estimated wire loads), simulated by `signoff sim signoff/oder.toml BENCH --corner
-CORNER`. The limits are the specification's. Rows that are not met stay in signoff/pending.
+The figures below come from the schematic (xschem netlists of the leaf cells, hand-written SPICE
+above them, estimated wire loads) unless the row says "extracted", simulated by `signoff sim
+signoff/oder.toml BENCH --corner CORNER` at `method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18
+rshunt=1e12`; the run column names the bench. The limits are the specification's. Rows that are
+not met stay in signoff/pending.
 
 | row (specification) | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| generator rise, 10 to 90% at 1 V/ms | 5 ns max | 0.45 ns | 1.28 ns | 0.44 ns | rise | met |
-| energy per event at 5 nA, 1.32 V | 80 fJ max | 288 fJ | no value | 520 fJ | energy | pending |
-| photodiode charge per event, beside it | (20 fC) | 19.5 fC | | 12.1 fC | energy | recorded |
-| reset settling, 1% of the swing | 10 ns max, slow | | 6.2 ns | | reset | met |
-| vreset bump, eight pixels reset | (crosstalk) | | 8.3 mV | | reset | recorded |
-| trimmed interval at 5 nA | 3.8 to 4.2 us | not finished | not finished | not finished | trim | pending |
-| interval spread at 1 nA, 40 samples | 3% max, slow | | not finished | | mismatch | pending |
-| mismatch yield, 40 samples | 39 of 40, slow | | not finished | | mismatch | pending |
-| dark supply current | 40 uA max, typical | 16.9 uA | | | dark | met |
+| generator rise, 10 to 90% at 1 V/ms | 5 ns max | 1.03 ns | 1.31 ns | 0.99 ns | rise | met |
+| generator rise, extracted pixel | 5 ns max | 4.68 ns | 6.31 ns | 4.31 ns | rise, signoff/pixel.toml | pending at slow |
+| energy per event at 5 nA, 1.32 V | 80 fJ max | 77.0 fJ | 70.3 fJ | 105.5 fJ | energy | pending at fast |
+| generator charge per event, beside it | (30 fC) | 31.9 fC | 30.2 fC | 42.9 fC | energy | recorded |
+| handshake charge per event, with its timer | (18 fC) | 26.4 fC | 23.0 fC | 37.0 fC | energy | recorded |
+| photodiode charge per event, beside it | (20 fC) | 16.4 fC | 24.3 fC | 8.8 fC | energy | recorded |
+| reset settling, 1% of the swing | 10 ns max, slow | | 6.9 ns | | reset | met |
+| vreset bump, eight-pixel case | (crosstalk) | | 1.4 mV | | reset | recorded |
+| trimmed interval at 5 nA | 3.8 to 4.2 us | 4.01 us, code 9 | 3.97 us, code 25 | 3.92 us, code 0 | trim | met |
+| interval spread at 1 nA, 2 samples | 3% max, slow | | 1.38%, code 25 | | mismatch | pending |
+| mismatch yield, 2 samples | 39 of 40, slow | | 2 of 2 | | mismatch | see below |
+| dark supply current | 40 uA max, typical | 19.2 uA | (14.2 uA) | (25.4 uA) | dark | met |
 | buffer phase margin, codes 0 and 31 | 60 deg min | 80.5 deg | 78.9 deg | 80.9 deg | buffer_loop | met |
-| row function, pixels ok | 8, typical | not finished | | | function | pending |
-| row function at every corner | 8 | | not finished | not finished | function | pending |
+| row function, pixels ok | 8, typical | 8 | | | function | met |
+| row function at every corner | 8 | 8 | 8 | 8 | function | met |
 | model agreement | 3% max | | | | model | not built |
 | rate linearity (stretch) | 10% max | | | | linearity | not built |
 | logic bench and reset test | 0 failures | | | | logic | not built |
 | flow, violations and slack | 0, 0 ns | | | | flow | not built |
 
-The dark current splits into 11.9 uA of buffer, 5.0 uA of string and 5 nA of pixels (dark bench,
-typical). In the eight-pixel reset the first pixel to fire takes the acknowledge, and the other
-pixels that fire after it wait for the next one, as the handshake rule for a pixel that fires
-during an acknowledge requires; the reset bench counts them as unsettled_all (1 at slow) and records
-the vreset bump.
-"no value" means that the 16 us energy run at slow held fewer than three events. "not finished"
-means that the run did not complete inside its time limit: at the solver tolerance that rows of
-eight pixels need (doc/design_notes.rst), the 30 us function run takes more than an hour at
-typical, and the 62 us trim run longer. Making the row simulate at the default tolerance is the
-first open item; until then the function and trim rows stay in signoff/pending.
+Beside the rows, the directed overlap case (overlap bench) has pixel 1 fire inside pixel 0's
+acknowledge; at typical, slow and fast both complete their handshakes, and pixel 1 requests
+0.38, 0.69 and 0.26 ns after row_ack falls. The dark current at slow and fast is recorded in brackets, as the specification holds that
+row at typical.
+
+The energy is what the pixel draws from its own supplies over one cycle at a reset level of
+0.166 vdd. At fast and 70 C the mirror and the handshake's gates draw about 80 fC an event against
+58 fC at typical, and the row stays pending there. The dark current splits into 11.9 uA of
+buffer, 5.0 uA of string and 2.3 uA of the pixel column, most of it the pixels' bias branches in
+row_handshake (dark bench, typical). In the eight-pixel reset case the first pixel to fire takes
+the acknowledge and the others wait for the next one, as the handshake rule requires; the reset
+bench counts them as unsettled_all (7 at slow) and records the bump of vreset over that
+acknowledge. The bump of all eight nodes reset at once by the global reset is not measured.
+
+The drawn pixel (layout/pixel.tcl, 20 um pitch, abutted as eight by layout/pixel_row.tcl) passes
+DRC and LVS in `signoff run signoff/pixel.toml`, which also runs the rise bench on its extracted
+netlist. Its generator input carries about 17 fF of wiring (extracted, slow), three times the load
+of its devices, so the extracted rise misses the limit at slow. doc/pixel_layout.png is drawn from
+the GDS by `$PYTHON_EXE tools/plot_layout.py`.
+
+![pixel layout](doc/pixel_layout.png)
+
+Corner crossings beyond the three sign-off corners (slow and fast with the other supply and
+temperature ends, and with the opposite resistor and capacitor corners) run outside CI with `make
+crossings` (rise, energy, dark, buffer_loop, switching and leakage benches). The switching bench
+finds the reset level that gives 4.0 us at 5 nA: 0.136 V at typical (DAC 0.040 to 0.370 V),
+0.272 V at slow (0.036 to 0.332 V) and 0.037 V at fast, 7 mV below code 0, where the trim lands at
+code 0. At fast, 70 C and 1.08 V it needs -0.019 V, out of range (signoff/pending). The node's
+whole leakage with the reset switch off is 20.8 pA at typical and 43.7 pA at fast (leakage bench).
+
+The mismatch figures above come from two samples at code 25, the code of the trim run at slow;
+the forty-sample run is part of `make signoff` and CI. The two samples meet the spread limit on
+their own, but inside them the eight pixels' intervals spread by 6.4% and 11.6% (14.0 to 19.3 us
+after the release): at 1 nA and 1.08 V some generators stall after their node has passed the
+switching point (design notes, "Stalled events at 1 nA and slow"). The spread row therefore stays
+pending. A function run takes 15 to 25 minutes a corner on one core, a trim run 27 to 32 and a
+mismatch sample about 14, above the plan's budgets of 10, 20 and 1.5 (design notes, "Solver
+options and the cost of an event").
 
 ## Set-up and use
 
-The project needs ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog 13, Python 3 with
-NumPy, make, the IHP SG13G2 PDK under PDK_ROOT, and the sign-off command `signoff`. `signoff run`
+The project needs ngspice 45 with OSDI and d_cosim, xschem, Magic, Icarus Verilog 13, Python 3
+with NumPy, make, the IHP SG13G2 PDK under PDK_ROOT, and the sign-off command `signoff`; the layout
+plot needs a Python with the klayout module ($PYTHON_EXE). `signoff run`
 is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending.
 
@@ -75,12 +109,13 @@ On a fresh machine, from the project root:
 
 | command | what it does |
 |---|---|
-| `make row` | builds the netlists and the trim logic, runs the whole row at the typical corner (function, trim and dark benches) and prints their table; at present the function and trim runs stop at their 30-minute limits |
+| `make row` | builds the netlists and the trim logic, runs the whole row at the typical corner (function, trim and dark benches) and prints their table, in about 30 minutes on 3 cores |
 | `make test` | installs pytest if needed, then runs the tests of the measurement scripts and the Icarus testbench of trim_sar |
 
-Other targets: `make netlists`, `make logic`, `make sim BENCH=reset CORNER=slow`, and
-`make signoff`, which runs `signoff run signoff/oder.toml` over every corner (about an hour on 8
-cores, most of it in runs that stop at their time limits). CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on every
+Other targets: `make netlists`, `make logic`, `make layout` (the pixel and its row of eight as
+GDS, and the netlist that LVS compares), `make sim BENCH=reset CORNER=slow`, `make crossings`, and
+`make signoff`, which runs `signoff run signoff/oder.toml` over every corner (over an hour on 8
+cores, most of it in the function, trim and mismatch runs); `signoff run signoff/pixel.toml` signs off the drawn pixel. CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending.
 
 ## Layout of the repository
@@ -89,9 +124,10 @@ configuration in signoff/ and prints signoff/pending.
 |---|---|
 | xschem/ | leaf cells: integrator, event_generator, pixel_handshake, row_handshake, reset_dac, reset_buffer |
 | netlist/ | pixel.spice and oder_row.spice, the levels above the leaf cells |
+| layout/ | Magic scripts of the pixel and of its row of eight |
 | rtl/ | trim_sar.sv |
 | benches/ | ngspice decks of the sign-off benches, their fixtures and the d_cosim wrapper |
-| tools/ | waveform measurement (post scripts) and the DAC schematic generator |
+| tools/ | waveform measurement (post scripts), the DAC schematic generator, the layout plot and the corner list of `make crossings` |
 | tests/ | tests of the measurement scripts, the trim_sar testbench and test inputs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and design review |
+| signoff/ | the sign-off configurations of the row (models) and of the drawn pixel (analog), the locked limits and the pending list |
+| doc/ | design notes, design review and the layout plot |
