@@ -47,8 +47,8 @@ not met stay in signoff/pending.
 | reset settling, 1% of the swing | 10 ns max, slow | | 6.9 ns | | reset | met |
 | vreset bump, eight-pixel case | (crosstalk) | | 1.4 mV | | reset | recorded |
 | trimmed interval at 5 nA | 3.8 to 4.2 us | 4.01 us, code 9 | 3.97 us, code 25 | 3.92 us, code 0 | trim | met |
-| interval spread at 1 nA, 2 samples | 3% max, slow | | 1.38%, code 25 | | mismatch | pending |
-| mismatch yield, 2 samples | 39 of 40, slow | | 2 of 2 | | mismatch | see below |
+| interval spread at 1 nA, 40 samples | 3% max, slow | | 6.63%, code 25 | | mismatch | pending |
+| mismatch yield, 40 samples | 39 of 40, slow | | 40 of 40 | | mismatch | met |
 | dark supply current | 40 uA max, typical | 19.2 uA | (14.2 uA) | (25.4 uA) | dark | met |
 | buffer phase margin, codes 0 and 31 | 60 deg min | 80.5 deg | 78.9 deg | 80.9 deg | buffer_loop | met |
 | row function, pixels ok | 8, typical | 8 | | | function | met |
@@ -88,12 +88,12 @@ finds the reset level that gives 4.0 us at 5 nA: 0.136 V at typical (DAC 0.040 t
 code 0. At fast, 70 C and 1.08 V it needs -0.019 V, out of range (signoff/pending). The node's
 whole leakage with the reset switch off is 20.8 pA at typical and 43.7 pA at fast (leakage bench).
 
-The mismatch figures above come from two samples at code 25, the code of the trim run at slow;
-the forty-sample run is part of `make signoff` and CI. The two samples meet the spread limit on
-their own, but inside them the eight pixels' intervals spread by 6.4% and 11.6% (14.0 to 19.3 us
-after the release): at 1 nA and 1.08 V some generators stall after their node has passed the
-switching point (design notes, "Stalled events at 1 nA and slow"). The spread row therefore stays
-pending. A function run takes 15 to 25 minutes a corner on one core, a trim run 27 to 32 and a
+The mismatch figures above come from the forty samples of `signoff run signoff/oder.toml` in CI,
+at code 25, the code of the trim run at slow. Every sample fires and completes its handshakes, but
+the intervals spread by 6.63%: at 1 nA and 1.08 V some generators stall after their node has
+passed the switching point (design notes, "Stalled events at 1 nA and slow"), and inside single
+samples the eight pixels' intervals spread by 6.4% and 11.6% (14.0 to 19.3 us after the release).
+The spread row stays pending. A function run takes 15 to 25 minutes a corner on one core, a trim run 27 to 32 and a
 mismatch sample about 14, above the plan's budgets of 10, 20 and 1.5 (design notes, "Solver
 options and the cost of an event").
 
@@ -114,8 +114,8 @@ On a fresh machine, from the project root:
 
 Other targets: `make netlists`, `make logic`, `make layout` (the pixel and its row of eight as
 GDS, and the netlist that LVS compares), `make sim BENCH=reset CORNER=slow`, `make crossings`, and
-`make signoff`, which runs `signoff run signoff/oder.toml` over every corner (over an hour on 8
-cores, most of it in the function, trim and mismatch runs); `signoff run signoff/pixel.toml` signs off the drawn pixel. CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on every
+`make signoff`, which runs `signoff run signoff/oder.toml` over every corner (about 90 minutes on 8
+cores in CI, most of it in the function, trim and mismatch runs); `signoff run signoff/pixel.toml` signs off the drawn pixel. CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending.
 
 ## Layout of the repository
