@@ -88,13 +88,13 @@ finds the reset level that gives 4.0 us at 5 nA: 0.136 V at typical (DAC 0.040 t
 code 0. At fast, 70 C and 1.08 V it needs -0.019 V, out of range (signoff/pending). The node's
 whole leakage with the reset switch off is 20.8 pA at typical and 43.7 pA at fast (leakage bench).
 
-The mismatch figures above come from the forty samples of `signoff run signoff/oder.toml` in CI,
-at code 25, the code of the trim run at slow. Every sample fires and completes its handshakes, but
-the intervals spread by 6.63%: at 1 nA and 1.08 V some generators stall after their node has
-passed the switching point (design notes, "Stalled events at 1 nA and slow"), and inside single
-samples the eight pixels' intervals spread by 6.4% and 11.6% (14.0 to 19.3 us after the release).
-The spread row stays pending. A function run takes 15 to 25 minutes a corner on one core, a trim run 27 to 32 and a
-mismatch sample about 14, above the plan's budgets of 10, 20 and 1.5 (design notes, "Solver
+The mismatch figures above come from the forty samples of `signoff run signoff/oder.toml` in CI, at
+code 25, the code of the trim run at slow. Every sample fires and completes its handshakes, but the
+intervals spread by 6.63%: at 1 nA and 1.08 V some generators stall after their node has passed the
+switching point (design notes, "Stalled events at 1 nA and slow"), and inside single samples the
+eight pixels' intervals spread by 6.4% and 11.6% (14.0 to 19.3 us after the release). The spread
+row stays pending. A function run takes 15 to 25 minutes a corner on one core, a trim run 27 to 32
+and a mismatch sample about 14, above the plan's budgets of 10, 20 and 1.5 (design notes, "Solver
 options and the cost of an event").
 
 ## Set-up and use
@@ -112,11 +112,12 @@ On a fresh machine, from the project root:
 | `make row` | builds the netlists and the trim logic, runs the whole row at the typical corner (function, trim and dark benches) and prints their table, in about 30 minutes on 3 cores |
 | `make test` | installs pytest if needed, then runs the tests of the measurement scripts and the Icarus testbench of trim_sar |
 
-Other targets: `make netlists`, `make logic`, `make layout` (the pixel and its row of eight as
-GDS, and the netlist that LVS compares), `make sim BENCH=reset CORNER=slow`, `make crossings`, and
-`make signoff`, which runs `signoff run signoff/oder.toml` over every corner (about 90 minutes on 8
-cores in CI, most of it in the function, trim and mismatch runs); `signoff run signoff/pixel.toml` signs off the drawn pixel. CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending.
+Other targets: `make netlists`, `make logic`, `make layout` (the pixel and its row of eight as GDS,
+and the netlist that LVS compares), `make sim BENCH=reset CORNER=slow`, `make crossings`, and `make
+signoff`, which runs `signoff run signoff/oder.toml` over every corner (about 90 minutes on 8 cores
+in CI, most of it in the function, trim and mismatch runs); `signoff run signoff/pixel.toml` signs
+off the drawn pixel. CI (.ci/run) builds everything from source, runs `make test`, runs `signoff
+run` on every configuration in signoff/ and prints signoff/pending.
 
 ## Layout of the repository
 
