@@ -59,9 +59,9 @@ not met stay in signoff/pending.
 | flow, violations and slack | 0, 0 ns | | | | flow | not built |
 
 Beside the rows, the directed overlap case (overlap bench) has pixel 1 fire inside pixel 0's
-acknowledge; at typical, slow and fast both complete their handshakes, and pixel 1 requests
-0.38, 0.69 and 0.26 ns after row_ack falls. The dark current at slow and fast is recorded in brackets, as the specification holds that
-row at typical.
+acknowledge; at typical, slow and fast both complete their handshakes, and pixel 1 requests 0.38,
+0.69 and 0.26 ns after row_ack falls. The dark current at slow and fast is recorded in brackets, as
+the specification holds that row at typical.
 
 The energy is what the pixel draws from its own supplies over one cycle at a reset level of
 0.166 vdd. At fast and 70 C the mirror and the handshake's gates draw about 80 fC an event against
