@@ -6,9 +6,9 @@
 .param code=15
 
 * Pixels 0 and 1 integrate from the same reset release, with pixel 1 lit 1% less, so pixel 1
-* fires about 1% of the interval after pixel 0 (6 ns at fast, 11 ns typical, 15 ns at slow).
-* That lands inside pixel 0's acknowledge at every corner, because both pixels share the
-* switching point and the node capacitance. The other six pixels stay dark.
+* fires about 1% of the interval after pixel 0, inside pixel 0's acknowledge, because both pixels
+* share the switching point and the node capacitance (fired_inside_ack is 1 at every corner).
+* The other six pixels stay dark.
 .param release=2u i0=20n i1=19.8n
 
 xrow vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 code4 code3 code2 code1 code0 reset row_ack row_req_n
@@ -20,7 +20,8 @@ xcode vdd 0 code4 code3 code2 code1 code0 code_fixture code={code}
 * One event each: a bench latch for pixels 0 and 1, cleared by the global reset and set by the
 * pixel's first request, draws the photocurrent back out of the node. A node left halfway up would
 * fire on its own feedback, and an event cut off by the end of the run would count as a missing
-* handshake. The first events come 0.7 us (fast) to 2.4 us (slow) after the release.
+* handshake. A 20 nA pixel first fires 0.7 us (fast) to 2.4 us (slow) after the release
+* (function bench), well inside the 6 us run.
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_light dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 .model first_event d_dff

@@ -294,6 +294,15 @@ was made weaker to cut its leakage ("Finisher leaking into the node"); the fix h
 input's pull-up take over before the disconnect opens, without bringing that leakage back. Over
 the forty samples of the sign-off in CI the spread is 6.63%, and the row stays pending.
 
+Fault patch left behind by the finisher change
+----------------------------------------------
+
+Redrawing the finisher moved the output inverter's NMOS in the event generator's schematic, and
+the planted fault's patch, which changes that device's source label, no longer applied. The
+sign-off did not show it, because it skips a fault whose row already fails without it. The patch
+is now made against the current schematic (with it the energy bench gives 1,270 fJ at typical),
+and a test in tests/ checks that every fault patch applies.
+
 Output dips below vss in the clear
 ----------------------------------
 
