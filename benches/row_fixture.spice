@@ -55,3 +55,24 @@ xbuf1 code1 bit1 vdd vss sg13g2_buf_1
 xbuf0 code0 bit0 vdd vss sg13g2_buf_1
 
 .ends code_fixture
+
+* One event a pixel: a latch cleared by the global reset and set by the pixel's first request
+* draws light back out of the node, so the pixel stays dark after its first event. Give light the
+* pixel's photocurrent.
+.subckt one_event vpd pd col_req_n reset light=1n
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_light dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+.model first_event d_dff
+.model falling d_inverter
+.model high d_pullup
+.model low d_pulldown
+
+ahigh dhigh high
+alow dlow low
+areset [reset] [dreset] to_digital
+arequest [col_req_n] [drequest] to_digital
+aedge drequest dfall falling
+afirst dhigh dfall dlow dreset dfired dlit first_event
+afired [dfired] [fired] to_light
+bdark pd vpd i={light}*v(fired)
+.ends one_event
