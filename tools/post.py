@@ -35,7 +35,7 @@ COMPLETION_SHARE = 0.8
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
-Handshake = namedtuple("Handshake", "request completion")
+Handshake = namedtuple("Handshake", "request acknowledge withdrawal drop")
 
 
 class MeasureError(Exception):
@@ -72,27 +72,40 @@ class Logic:
         return sum(1 << bit for bit in range(CODE_BITS) if self.high(f"code{bit}", instant))
 
 
+class PixelEdges:
+    """Edges of the four-phase handshakes between one pixel and the row."""
+
+    def __init__(self, logic, pixel):
+        self.requests = logic.falling(f"col_req_n{pixel}")
+        self.withdrawals = logic.rising(f"col_req_n{pixel}")
+        self.acknowledges = logic.rising("row_ack")
+        self.drops = logic.falling("row_ack")
+
+    def handshake_after(self, moment):
+        """The first request after moment and its phases, None from the first one missing; None without a request."""
+        request = first_after(self.requests, moment)
+        if request is None:
+            return None
+        acknowledge = first_after(self.acknowledges, request)
+        withdrawal = first_after(self.withdrawals, request)
+        if acknowledge is None or withdrawal is None or withdrawal < acknowledge:
+            return Handshake(request, acknowledge, None, None)
+        drop = first_after(self.drops, acknowledge)
+        if drop is not None and drop < withdrawal:
+            drop = None
+        return Handshake(request, acknowledge, withdrawal, drop)
+
+
 def handshakes(logic, pixel, start):
     """Four-phase handshakes of one pixel after start, up to the first one that does not complete."""
-    requests = logic.falling(f"col_req_n{pixel}")
-    withdrawals = logic.rising(f"col_req_n{pixel}")
-    acknowledges = logic.rising("row_ack")
-    drops = logic.falling("row_ack")
-
+    edges = PixelEdges(logic, pixel)
     found = []
-    moment = start
-    for _ in range(requests.size):
-        request = first_after(requests, moment)
-        if request is None:
+    shake = edges.handshake_after(start)
+    while shake is not None:
+        found.append(shake)
+        if shake.drop is None:
             break
-        withdrawal = first_after(withdrawals, request)
-        acknowledge = first_after(acknowledges, request)
-        drop = None if acknowledge is None else first_after(drops, acknowledge)
-        if withdrawal is None or acknowledge is None or acknowledge > withdrawal or drop is None or drop < withdrawal:
-            found.append(Handshake(request, None))
-            break
-        found.append(Handshake(request, drop))
-        moment = drop
+        shake = edges.handshake_after(shake.drop)
     return found
 
 
@@ -238,7 +251,7 @@ def measure_function(waves, options):
         found = handshakes(logic, pixel, -math.inf)
         if len(found) >= 2:
             intervals[pixel] = found[1].request - found[0].request
-            if found[1].completion is not None and found[1].completion < limit:
+            if found[1].drop is not None and found[1].drop < limit:
                 candidates[pixel] = intervals[pixel]
 
     def ordered(pixel, other):
@@ -264,7 +277,7 @@ def measure_mismatch(waves, options):
         found = handshakes(logic, pixel, release)
         if found:
             intervals[pixel] = found[0].request - release
-            if found[0].completion is not None:
+            if found[0].drop is not None:
                 completed += 1
 
     # A pixel that fails still gives a sample, so handshake_ok prints 0 and the run succeeds.
@@ -283,36 +296,22 @@ def measure_mismatch(waves, options):
 
 OVERLAP_PIXELS = (0, 1)
 Overlap = namedtuple("Overlap", "event request acknowledge withdrawal drop")
+NO_HANDSHAKE = Handshake(None, None, None, None)
 
 
 def overlap_handshakes(logic, pixel, release):
     """One handshake for each event of the pixel after release, with None from the first phase that is missing."""
     events = logic.falling(f"fire{pixel}")
-    events = events[events > release]
     arms = logic.rising(f"fire{pixel}")
-    requests = logic.falling(f"col_req_n{pixel}")
-    withdrawals = logic.rising(f"col_req_n{pixel}")
-    acknowledges = logic.rising("row_ack")
-    drops = logic.falling("row_ack")
+    edges = PixelEdges(logic, pixel)
 
     # The request trails the generator's output by only 0.25 ns at fast, so it is looked for from
     # the moment that the generator was last armed rather than from the event itself.
     found = []
-    for event in events:
+    for event in events[events > release]:
         armed = last_before(arms, event)
-        request = first_after(requests, -math.inf if armed is None else armed)
-        if request is None:
-            found.append(Overlap(event, None, None, None, None))
-            continue
-        acknowledge = first_after(acknowledges, request)
-        withdrawal = first_after(withdrawals, request)
-        if acknowledge is None or withdrawal is None or withdrawal < acknowledge:
-            found.append(Overlap(event, request, acknowledge, None, None))
-            continue
-        drop = first_after(drops, acknowledge)
-        if drop is not None and drop < withdrawal:
-            drop = None
-        found.append(Overlap(event, request, acknowledge, withdrawal, drop))
+        shake = edges.handshake_after(-math.inf if armed is None else armed)
+        found.append(Overlap(event, *(shake or NO_HANDSHAKE)))
     return found
 
 
@@ -320,9 +319,7 @@ def measure_overlap(waves, options):
     logic = Logic(waves)
 
     # Edges during the supply ramp are not events, so only those after the global reset count.
-    release = last_before(logic.falling("reset"), math.inf)
-    if release is None:
-        raise MeasureError("reset never falls")
+    release = need(last_before(logic.falling("reset"), math.inf), "reset never falls")
     every = {pixel: overlap_handshakes(logic, pixel, release) for pixel in OVERLAP_PIXELS}
     missing = sum(shake.drop is None for found in every.values() for shake in found)
 
