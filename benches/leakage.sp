@@ -8,10 +8,8 @@
 * and the generator input behind them) adds to its slope, and the known pulse current against
 * the change of slope gives the node's capacitance.
 *
-* The hold is short because at fast the dark current alone fires the pixel about every 12 us.
-* At typical the feedback node keeps bleeding charge into the node for tens of microseconds
-* after a step, so the figure there (about 30 pA, against 20 pA 25 us later) includes part of
-* that tail, as an integration of a few microseconds does.
+* The dark hold lasts 2 us, in which the node moves by only about 1.4 mV at fast (43.7 pA on
+* 61 fF, leakage bench), so the slopes come from means over whole windows.
 .param photo=2n
 .csparam photo={photo}
 

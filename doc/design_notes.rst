@@ -220,10 +220,15 @@ Solver options and the cost of an event
 
 The decks run at method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 rshunt=1e12. On the energy
 bench's circuit at typical they give 77.3 fJ against 77.4 fJ at reltol 1e-6 (one-pixel runs outside
-the sign-off), within 2%. The first circuit's energy bench took 5,920 time points over its 16 us
-run at reltol 1e-6 (rusage, three events); the review counted about 1,100 an event. The repaired
-pixel takes 1,139 time points an event at the chosen options (points_per_event of the energy
-bench), far above the plan's 200, so the row benches were shortened instead (design review, L4).
+the sign-off), within 2%. On the tried circuit with the feedback in the disconnect's middle, at
+reltol 1e-6 the decks' chgtol of 1e-18 stops with "timestep too small" at the global reset's
+release, while ngspice's default abstol and chgtol give the energy and rise figures within 0.5% at
+866 time points an event, against 1,142 at the decks' options. At reltol 1e-4 the default abstol
+and chgtol still stop at the node, at typical and at fast. The first circuit's energy bench took
+5,920 time points over its 16 us run at reltol 1e-6 (rusage, three events); the review counted
+about 1,100 an event. The repaired pixel takes 1,139 time points an event at the chosen options
+(points_per_event of the energy bench), far above the plan's 200, so the row benches were shortened
+instead (design review, L4).
 
 Clock inside the cosimulation, outputs on a strobe
 --------------------------------------------------
@@ -290,9 +295,57 @@ rose from 0.56 to 0.81 V, and only then did the generator switch. How long a pix
 state depends on the thresholds of its comparator, switch and finisher, so the stall turns device
 mismatch into interval spread. At slow the switching point at 5 nA is also 0.636 V (switching
 bench), above the plan's 0.59 V, which leaves the disconnect switch little gate drive. The finisher
-was made weaker to cut its leakage ("Finisher leaking into the node"); the fix has to make the
-input's pull-up take over before the disconnect opens, without bringing that leakage back. Over
-the forty samples of the sign-off in CI the spread is 6.63%, and the row stays pending.
+was made weaker to cut its leakage ("Finisher leaking into the node"), so a stronger finisher
+would bring that leakage back. Over the forty samples of the sign-off in CI the spread is 6.63%,
+and the row stays pending.
+
+Feedback into the disconnect's middle, tried
+--------------------------------------------
+
+The stall comes from the feedback entering the node, so that once the disconnect has opened nothing
+lifts the input any more. Moving M7's drain from the node to the middle of the disconnect, between
+M12 and M13, keeps the feedback reaching C_int through M12 during the integration, and once join_g
+opens M12 the mirror current lifts the input alone. On one pixel at slow, 1 nA and the code-25
+reset level, six mismatch samples of three events each (a probe deck run with `signoff sim` outside
+the sign-off), join_g falling 120 mV to the output's fall took 0.68 to 2.54 us before and 30 to 84
+ns with the change. The switching point at 5 nA (switching bench) moved from 0.636 to 0.509 V at
+slow, the trim landed at code 18 there (4.04 us), and the rise, energy and leakage benches gave
+1.04 / 1.30 / 1.01 ns, 77.0 / 67.8 / 106.1 fJ and 43.7 pA at fast. The drawn pixel followed with
+DRC and LVS clean. Over forty samples of the mismatch bench at code 18 the interval spread came to
+1.89%, but two samples failed the yield, 38 of 40 against 39.
+
+In both failing samples two pixels fired within about a nanosecond of each other. The second one
+fired 0.3 ns before row_ack rose for the first (sample 11, run again with the two pixels' handshake
+signals saved), set its request latch before its own buffered acknowledge arrived and was reset by
+that acknowledge with the first pixel. Its col_req_n line, though, crossed half vdd 0.9 ns after
+row_ack, so at the row's ports it requested inside an acknowledge and withdrew before that
+acknowledge fell, which is not a four-phase handshake. Without the stall the eight pixels fire
+within about 1.5 us of each other instead of 5 us, and such near coincidences became frequent
+enough to show. The change is backed out until the handshake settles that race, and the pixel stays
+as before.
+
+Two other repairs were tried on the same probe first. A separate mirror output of 0.3/1.25 um onto
+the input, with the output unit narrowed to 0.5 um to keep G at 0.5, shortened the stall to 94 to
+258 ns, but the two narrow devices leak more per micron than one 0.8 um unit, and the node's
+leakage at fast rose from 43.7 to 67.0 pA. A second feedback switch from fb onto the input kept
+the leakage, but fb then fed whichever side was lower, so the node kept rising with the input.
+The node stood at 0.90 V at fast when the output switched, and the extracted rise at slow went to
+15 ns.
+
+First interval after the global reset
+-------------------------------------
+
+In the row benches the first interval after the global reset at 2 us is longer than the later
+ones: by 11% at 20 nA and 27% at 5 nA at typical, and by 36% at 20 nA at slow, where the stall adds
+to it (function bench, schematic). The cause is not settled. In the reset bench at slow, vreset is
+0.149 V at the release against 0.179 V once settled, so the first swing is about 30 mV larger. On
+one pixel at typical with the reset level at 0.112 vdd (a probe deck run with `signoff sim`, with
+the feedback in the disconnect's middle), the first interval is 4.11 us against 4.01 us. There the
+mirror's diode node stands at 1.104 V at the first release but at 0.936 V after a pixel's own
+reset, still recovering from the event, so the mirror feeds the node more early in the later
+intervals and shortens them. vsource is still 10 mV low at the first release, which lowers the
+switching point and shortens the first one. We have not separated the two. The trim and mismatch
+benches release at 11 us, after vreset has settled.
 
 Fault patch left behind by the finisher change
 ----------------------------------------------

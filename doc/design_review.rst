@@ -72,8 +72,9 @@ Findings on the plan
      - serious
      - Two stacked minimum-length switches of W 0.3 um.
      - reset bench at slow (6.9 ns). The leakage bench of `make crossings` gives the node's whole
-       leakage with the switch off, 43.7 pA at fast; the switch's own share is not separated, and
-       the item is open (signoff/pending, node_leakage).
+       leakage with the switch off, 43.7 pA at fast. A DC operating point at fast and 70 C, run
+       outside the sign-off with the node at 0.18 V, puts 2.0 pA through the switch itself; the
+       whole node stays open (signoff/pending, node_leakage).
    * - R9
      - The string and the buffer exceed their budgets at fast.
      - minor
@@ -151,9 +152,12 @@ Findings from the first simulations
      - serious
      - Open. The comparator's output stops halfway, low enough to open the disconnect but not
        low enough for the weakened finisher, so the input stalls while the node rises on (design
-       notes, "Stalled events at 1 nA and slow"); the input's pull-up has to take over first.
-     - mismatch bench at slow: 6.63% over forty samples in CI; interval_spread stays in
-       signoff/pending.
+       notes, "Stalled events at 1 nA and slow"). Feeding the feedback into the disconnect's
+       middle ends the stall, but it brought out a race at the acknowledge's edge and is backed
+       out for now (design notes, "Feedback into the disconnect's middle, tried").
+     - mismatch bench at slow: 6.63% over forty samples in CI; with the tried repair 1.89% at
+       code 18 but 38 of 40 samples complete (`signoff sim`, forty samples); interval_spread stays
+       in signoff/pending.
 
 Findings on the first circuit
 -----------------------------

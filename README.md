@@ -74,11 +74,14 @@ acknowledge. The bump of all eight nodes reset at once by the global reset is no
 
 The drawn pixel (layout/pixel.tcl, 20 um pitch, abutted as eight by layout/pixel_row.tcl) passes
 DRC and LVS in `signoff run signoff/pixel.toml`, which also runs the rise bench on its extracted
-netlist. Its generator input carries about 17 fF of wiring (extracted, slow), three times the load
-of its devices, so the extracted rise misses the limit at slow. doc/pixel_layout.png is drawn from
-the GDS by `$PYTHON_EXE tools/plot_layout.py`.
+netlist, and catches a planted layout slip (a mirror dummy's gate drawn on the mirror's gate line,
+tests/faults) by LVS. Its generator input carries about 17 fF of wiring (extracted, slow), three
+times the load of its devices, so the extracted rise misses the limit at slow. doc/pixel_layout.png
+and doc/pixel_row_layout.png are drawn from the GDS by `$PYTHON_EXE tools/plot_layout.py`.
 
 ![pixel layout](doc/pixel_layout.png)
+
+![row of eight pixels](doc/pixel_row_layout.png)
 
 Corner crossings beyond the three sign-off corners (slow and fast with the other supply and
 temperature ends, and with the opposite resistor and capacitor corners) run outside CI with `make
@@ -93,7 +96,10 @@ code 25, the code of the trim run at slow. Every sample fires and completes its 
 intervals spread by 6.63%: at 1 nA and 1.08 V some generators stall after their node has passed the
 switching point (design notes, "Stalled events at 1 nA and slow"), and inside single samples the
 eight pixels' intervals spread by 6.4% and 11.6% (14.0 to 19.3 us after the release). The spread
-row stays pending. A function run takes 15 to 25 minutes a corner on one core, a trim run 27 to 32
+row stays pending. A repair that feeds the generator's feedback into the middle of the disconnect
+ends the stall and gave 1.89% over forty samples, but only 38 of them completed their handshakes,
+because of a race at the acknowledge's edge (design notes, "Feedback into the disconnect's middle,
+tried"), so it is not in the pixel yet. A function run takes 15 to 25 minutes a corner on one core, a trim run 27 to 32
 and a mismatch sample about 14, above the plan's budgets of 10, 20 and 1.5 (design notes, "Solver
 options and the cost of an event").
 
@@ -128,7 +134,7 @@ run` on every configuration in signoff/ and prints signoff/pending.
 | layout/ | Magic scripts of the pixel and of its row of eight |
 | rtl/ | trim_sar.sv |
 | benches/ | ngspice decks of the sign-off benches, their fixtures and the d_cosim wrapper |
-| tools/ | waveform measurement (post scripts), the DAC schematic generator, the layout plot and the corner list of `make crossings` |
+| tools/ | waveform measurement (post scripts), the DAC schematic generator, the layout plots and the corner list of `make crossings` |
 | tests/ | tests of the measurement scripts, the trim_sar testbench and test inputs |
 | signoff/ | the sign-off configurations of the row (models) and of the drawn pixel (analog), the locked limits and the pending list |
-| doc/ | design notes, design review and the layout plot |
+| doc/ | design notes, design review and the layout plots |
