@@ -3,7 +3,8 @@
 .include $ROOT/netlist/oder_row.spice
 .include $ROOT/benches/row_fixture.spice
 
-.param code=15
+* Code 18 puts vreset at 0.166 vdd, near the middle of the DAC's range.
+.param code=18
 
 * The row core has the pixel, buffer and string supplies apart, so each current is measured.
 vpixels vdd_pixels 0 pwl(0 0 1u {vdd})

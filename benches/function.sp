@@ -1,14 +1,15 @@
-* ODER function bench: eight photocurrents from 2.5 to 20 nA at code 15 for 30 us
+* ODER function bench: eight photocurrents from 2.5 to 20 nA at code 18 for 30 us
 
 .include $ROOT/netlist/oder_row.spice
 .include $ROOT/benches/row_fixture.spice
 
-.param code=15
+* Code 18 puts vreset at 0.166 vdd, near the middle of the DAC's range.
+.param code=18
 .param i0=5n i1=20n i2=2.5n i3=12.5n i4=7.5n i5=17.5n i6=10n i7=15n
 
 * Each pixel's light goes off once it has had time for 2.6 intervals, because pixels_ok needs only
 * two handshakes a pixel and the later events of the bright pixels would cost most of the CPU
-* time. An interval at code 15 takes about 30 fC at 1.08 V (slow) and 18 fC at 1.32 V (fast).
+* time. An interval at code 18 takes about 30 fC at 1.08 V (slow) and 18 fC at 1.32 V (fast).
 .param release=2u charge={30f - 50f*(vdd - 1.08)}
 .func off(current) {release + 2.6*charge/current}
 

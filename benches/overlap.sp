@@ -3,7 +3,8 @@
 .include $ROOT/netlist/oder_row.spice
 .include $ROOT/benches/row_fixture.spice
 
-.param code=15
+* Code 18 puts vreset at 0.166 vdd, near the middle of the DAC's range.
+.param code=18
 
 * Pixels 0 and 1 integrate from the same reset release, with pixel 1 lit 1% less, so pixel 1
 * fires about 1% of the interval after pixel 0, inside pixel 0's acknowledge, because both pixels

@@ -11,7 +11,7 @@ vlevel level_in vss pwl(0 0 1u {level})
 xbuffer vdd_row vss level_in vreset vreset pbias reset_buffer
 
 * generator source line, as the string tap drives it
-vsource_in source_in vss pwl(0 0 1u {0.2107*vdd})
+vsource_in source_in vss pwl(0 0 1u {0.2101*vdd})
 rsource source_in vsource 42k
 csource vsource vss 10p
 

@@ -3,7 +3,8 @@
 .include $ROOT/netlist/oder_row.spice
 .include $ROOT/benches/row_fixture.spice
 
-.param code=15
+* Code 18 puts vreset at 0.166 vdd, near the middle of the DAC's range.
+.param code=18
 
 xrow vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 code4 code3 code2 code1 code0 reset row_ack row_req_n
 + col_req_n0 col_req_n1 col_req_n2 col_req_n3 col_req_n4 col_req_n5 col_req_n6 col_req_n7 vreset oder_row

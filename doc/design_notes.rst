@@ -15,11 +15,12 @@ point to about 0.45 V, but it halved the subthreshold slope, and the mirror then
 1 nA at the reset level. With 65 pA of light the node charged at 17 mV/us instead of 1 mV/us, so a
 dark pixel would have fired every 20 us or so.
 
-The input device's source now sits on a row line, vsource, taken from tap 20 of the DAC string
-(0.21 vdd) and held by 20 pF of cap_cmim. The switching point is vsource plus one subthreshold Vgs
-(about 0.5 V at typical in the rise bench), the slope is that of a single device, and the feedback
-at the reset level is in the pA range. The branch current of each event flows into vsource until
-the series device cuts it; the size of that disturbance is not measured yet.
+The input device's source now sits on a row line, vsource, taken from a tap of the DAC string (0.21
+vdd, tap 23 since "Trim range at the fast corner") and held by 20 pF of cap_cmim. The switching
+point is vsource plus one subthreshold Vgs (about 0.5 V at typical in the rise bench), the slope is
+that of a single device, and the feedback at the reset level is in the pA range. The branch current
+of each event flows into vsource until the series device cuts it; the size of that disturbance is
+not measured yet.
 
 Slow edge while the capacitor was still attached
 ------------------------------------------------
@@ -230,6 +231,19 @@ about 1,100 an event. The repaired pixel takes 1,139 time points an event at the
 (points_per_event of the energy bench), far above the plan's 200, so the row benches were shortened
 instead (design review, L4).
 
+Where the points go and what looser options do (energy bench at typical, pixel as in the sign-off,
+runs outside it): about 470 of the 1,139 points fall within 1 ns of the request and about 430 in
+the 10 ns at the end of the reset (timer, withdrawal, row_ack's fall), at steps of 1 to 5 ps on
+every full-swing edge. trtol 20 and 50 give 804 and 556 points, with the energy 1.2% and 2.9%
+below that of the decks' options; chgtol 1e-17 gives 897, 797 and 967 points at typical, fast and
+slow; chgtol 1e-16 and 1e-15, with itl4 at 50 or 200, stop with "timestep too small" at the
+runaway at one corner or another, "trouble with node node". Using Sparse 1.3 instead of KLU stops
+the same way. With the integration capacitor drawn as the kit's core capacitance alone, without the
+55 mOhm series resistor of the kit's cap_cmim subcircuit, chgtol 1e-16 runs at typical at 617
+points an event (one run, not repeated at the other corners), which points at that resistor,
+18 S against device conductances of micro-siemens; the product keeps the kit's cap_cmim, and the
+decks keep chgtol 1e-18.
+
 Clock inside the cosimulation, outputs on a strobe
 --------------------------------------------------
 
@@ -265,13 +279,13 @@ value. The run now lasts 12 us.
 Benches with one event a pixel
 ------------------------------
 
-At code 25 the eight pixels at 1 nA first fire 14 to 19 us after the release at 11 us (slow), and
-the fastest fire again near 39 us. A 40 us run then cost about 13 minutes a sample, and a 30 us
-run left a slow pixel unfired, which counts as a failed handshake. The bench now has a latch per
-pixel, cleared by the global reset and set by the pixel's first request, that draws the
-photocurrent back out of the node, so each pixel fires once as the plan asks, and the run lasts
-45 us. A sample still takes about 14 minutes on one core, because each event there costs about
-2,200 time points.
+At code 25 (of the DAC before "Trim range at the fast corner", the level of code 28 now) the eight
+pixels at 1 nA first fire 14 to 19 us after the release at 11 us (slow), and the fastest fire again
+near 39 us. A 40 us run then cost about 13 minutes a sample, and a 30 us run left a slow pixel
+unfired, which counts as a failed handshake. The bench now has a latch per pixel, cleared by the
+global reset and set by the pixel's first request, that draws the photocurrent back out of the
+node, so each pixel fires once as the plan asks, and the run lasts 45 us. A sample still takes
+about 14 minutes on one core, because each event there costs about 2,200 time points.
 
 The overlap bench turned its two pixels' light off at a fixed time, fitted to the first circuit's
 intervals. After the finisher change the first event after the global reset comes 2.4 us after the
@@ -282,22 +296,23 @@ lasts 6 us.
 Stalled events at 1 nA and slow
 -------------------------------
 
-In the mismatch bench at slow (1.08 V, 0 C, code 25) the eight nodes ramp together within 1 mV up
-to about 0.43 V, but the events then come 14.0 to 19.3 us after the release: the pixels' intervals
-spread by 6.4% and 11.6% inside the two samples run, against the 3% limit, although the ratio that
-the row takes happened to spread by only 1.38% over those two samples. The second sample, run again
-outside the sign-off with the generators' nodes saved, shows where the time goes. Once the branch
-current nears the comparator's trip, join_g falls to about 0.85 V and stops there: that is low
-enough to open the disconnect switch, whose source sits at the input's 0.51 V, but not low enough
-for the finisher's PMOS pair to pull the input up. The input then stays at 0.51 V while the node,
-cut off from it, keeps rising; in pixel 4 join_g crept from 0.90 to 0.81 V over 4 us while the node
-rose from 0.56 to 0.81 V, and only then did the generator switch. How long a pixel stays in this
-state depends on the thresholds of its comparator, switch and finisher, so the stall turns device
-mismatch into interval spread. At slow the switching point at 5 nA is also 0.636 V (switching
-bench), above the plan's 0.59 V, which leaves the disconnect switch little gate drive. The finisher
-was made weaker to cut its leakage ("Finisher leaking into the node"), so a stronger finisher
-would bring that leakage back. Over the forty samples of the sign-off in CI the spread is 6.63%,
-and the row stays pending.
+In the mismatch bench at slow (1.08 V, 0 C, code 25 of the earlier DAC) the eight nodes ramp
+together within 1 mV up to about 0.43 V, but the events then come 14.0 to 19.3 us after the
+release: the pixels' intervals spread by 6.4% and 11.6% inside the two samples run, against the 3%
+limit, although the ratio that the row takes happened to spread by only 1.38% over those two
+samples. The second sample, run again outside the sign-off with the generators' nodes saved, shows
+where the time goes. Once the branch current nears the comparator's trip, join_g falls to about
+0.85 V and stops there: that is low enough to open the disconnect switch, whose source sits at the
+input's 0.51 V, but not low enough for the finisher's PMOS pair to pull the input up. The input
+then stays at 0.51 V while the node, cut off from it, keeps rising; in pixel 4 join_g crept from
+0.90 to 0.81 V over 4 us while the node rose from 0.56 to 0.81 V, and only then did the generator
+switch. How long a pixel stays in this state depends on the thresholds of its comparator, switch
+and finisher, so the stall turns device mismatch into interval spread. At slow the switching point
+at 5 nA is also 0.636 V (switching bench), above the plan's 0.59 V, which leaves the disconnect
+switch little gate drive. The finisher was made weaker to cut its leakage ("Finisher leaking into
+the node"), so a stronger finisher would bring that leakage back. Over the forty samples of the
+sign-off in CI the spread was 6.63% (6.54% at code 28 after the DAC change below), and the row
+stays pending.
 
 Feedback into the disconnect's middle, tried
 --------------------------------------------
@@ -363,3 +378,57 @@ When the clear pulls the input down in about 0.1 ns, the gate overlap of the out
 pulls fire_b to -76 mV for about 0.1 ns before its PMOS turns on (rise bench at typical,
 acknowledged event). This is left as it is; the rise bench takes its figure from an event that is
 not acknowledged.
+
+Trim range at the fast corner
+-----------------------------
+
+With the plan's DAC range (code 0 at vdd/30, 44 mV at 1.32 V) the pixel at fast needs 37 mV for
+4.0 us at 5 nA, and the trim landed at code 0 (3.92 us), where range_error is set, although the
+design review asks for codes 2 to 29 at every corner. Two changes were tried first, each with the
+switching bench at the three corners and at fast, 70 C and 1.08 V (runs outside the sign-off):
+
+- vsource from tap 23 instead of tap 20, to lift the switching point by about 30 mV: it rose by
+  32 to 36 mV at typical and fast, but at slow by 147 mV (0.636 to 0.783 V, near the stall of
+  "Stalled events at 1 nA and slow"), so slow needed 0.362 V against 0.332 V at code 31;
+- the string's bottom at 0.015 of the string with vsource at tap 22: fast then needs code 1.4,
+  nearer code 1 than code 2 (not run through the trim bench).
+
+The bottom resistor is now 0.006 of the string (1.44 kOhm) and the top units are longer, so the
+string stays at 240 kOhm, and vsource moved to tap 23 (0.2101 vdd against 0.2107 vdd). The
+switching bench needs 0.135 V at typical (DAC 7.2 to 337 mV), 0.270 V at slow (6.4 to 303 mV) and
+0.036 V at fast (7.9 to 371 mV), codes 12.0, 27.6 and 2.4, and the trim bench lands on code 12
+(4.00 us), code 28 (3.95 us) and code 2 (4.06 us). At slow the search now ends at 60.4 us, so the trim run
+lasts 68 us instead of 64 to catch the event after it. The benches that ran at code 15 run at
+code 18 and the mismatch bench at code 28, the same levels within 0.7 mV.
+
+Near vss the buffer's NMOS output leaves saturation: at code 0 vreset sits 3.1 mV above vdac at
+typical, 4.9 mV at fast and 2.4 mV at slow, at code 1 1.3 to 1.9 mV, at code 2 0.5 to 0.7 mV and
+at code 3 under 0.1 mV, against -0.6 to -1.8 mV at code 31 as before (operating points of
+benches/reset_reference_dc.sp with codes 2 and 3 added, run by hand behind the typical, slow and
+fast headers; slow at codes 0 and 31 only). The codes stay monotonic. The trim bench's start_error_mv is taken at
+code 0, before the search, so it now shows this offset (3.1 mV at typical, 4.8 mV at fast)
+rather than the settling that it was added for. The buffer's phase margin at codes 0 and 31 stays
+at 77.8 degrees or more at every crossing (buffer_loop bench).
+
+Race at the acknowledge's edge, two-pixel runs
+----------------------------------------------
+
+To see the race of "Feedback into the disconnect's middle, tried" apart from mismatch, two pixels
+of the present circuit were run with the row's pull-ups, row_handshake and the arbiter stand-in,
+their light switched on delta apart so that the second pixel fires delta after the first (decks
+written outside the sign-off, 100 nA at typical and 1 uA at slow so that neither stalls). The
+second pixel's handshake is late when its col_req_n falls after the row_ack that it joins. At
+typical it is late for delta from about 0.45 to 0.6 ns and waits for the next acknowledge from
+0.7 ns; at slow it is late from about 0.8 to 1.15 ns.
+
+Taking the request latch's set current from the row's request line instead of vdd (the source of M1
+on req_n) lets a pixel set its latch only while no other request is out, and a latch that is half
+set when the line falls is pulled back through the same devices. The late window shrank to about
+0.07 to 0.08 ns at typical and 0.14 to 0.18 ns at slow, but inside it the half-set latch resolves
+only once the acknowledge cuts the path to the line, and col_req_n then falls up to 5 ns after
+row_ack (slow). A pixel that waits sets its latch only as the request line rises again through its
+pull-up, about 2.6 ns after row_ack falls at typical. Putting an NMOS driven by e_b in the set path
+as well, to stop the set current once the latch has flipped, made the set itself take 11 ns, and
+both pixels' requests came after row_ack at every delta. Neither change is in the circuit; the race
+stays open (signoff/pending, handshake_race), and the late window still needs a latch that decides
+before the acknowledge can cut it.

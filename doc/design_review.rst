@@ -33,15 +33,19 @@ Findings on the plan
        falls, a local timer withdraws the request only after the capacitor has rejoined, and a
        half-size dummy takes up the injection.
      - reset bench: settle_ns, error_10ns_mv and error_open_mv. The acknowledged
-       node settles in 6.9 ns at slow and is 0.46 mV off at 10 ns (reset bench, schematic).
+       node settles in 6.8 ns at slow and is 0.43 mV off at 10 ns (reset bench, schematic).
    * - R3
      - The DAC range misses the fast and slow ends once the taps follow vdd.
      - serious
-     - C_int 45 fF and a range of 0.04 to 0.37 V at 1.2 V, range_error at code 0 or 31.
-     - trim bench at every corner (code 9 and 4.01 us at typical, code 25 and 3.97 us at slow,
-       code 0 and 3.92 us at fast, schematic), and the switching bench of `make crossings`
-       (see G1 below). At fast the trim lands at code 0, and at fast, 70 C and 1.08 V the needed
-       level lies below code 0; that crossing is open (signoff/pending, trim_range_fast_hot_low).
+     - C_int 45 fF and a range of 0.04 to 0.37 V at 1.2 V, range_error at code 0 or 31. With
+       that range the trim landed at code 0 at fast, so the string's bottom resistor is now
+       0.006 of the string (code 0 at 7 mV, code 31 at 0.337 V at typical) and vsource moved
+       from tap 20 to tap 23, which keeps it at 0.21 vdd (design notes, "Trim range at the fast
+       corner").
+     - trim bench at every corner (code 12 and 4.00 us at typical, code 28 and 3.95 us at slow,
+       code 2 and 4.06 us at fast, schematic), and the switching bench of `make crossings`
+       (see G1 below). At fast, 70 C and 1.08 V the needed level still lies below code 0; that
+       crossing is open (signoff/pending, trim_range_fast_hot_low).
    * - R4
      - With the photodiode cathode on the pixel supply each event drew 20 fC more, and the
        generator input was 12 to 18 fF, so the event cost about 110 fJ.
@@ -59,7 +63,7 @@ Findings on the plan
    * - R6
      - At slow the 2.5 nA pixel's second handshake came after 20 us.
      - serious
-     - The function bench runs 30 us at code 15.
+     - The function bench runs 30 us at code 18.
      - function bench at every corner: all 8 pixels ok at typical, slow and fast (schematic).
    * - R7
      - The rise bench started above the switching point that its own 65 pA ramp sets.
@@ -71,8 +75,8 @@ Findings on the plan
      - A long-channel reset switch cannot settle in 10 ns at slow.
      - serious
      - Two stacked minimum-length switches of W 0.3 um.
-     - reset bench at slow (6.9 ns). The leakage bench of `make crossings` gives the node's whole
-       leakage with the switch off, 43.7 pA at fast. A DC operating point at fast and 70 C, run
+     - reset bench at slow (6.8 ns). The leakage bench of `make crossings` gives the node's whole
+       leakage with the switch off, 44.1 pA at fast. A DC operating point at fast and 70 C, run
        outside the sign-off with the node at 0.18 V, puts 2.0 pA through the switch itself; the
        whole node stays open (signoff/pending, node_leakage).
    * - R9
@@ -138,13 +142,13 @@ Findings from the first simulations
        diode that lifts it to 0.45 V feeds back about 1 nA at the reset level, so the node
        charged itself at 17 mV/us with 65 pA of light.
      - blocking
-     - The input device's source sits on a row line, vsource, taken from tap 20 of the DAC
+     - The input device's source sits on a row line, vsource, taken from tap 23 of the DAC
        string (0.21 vdd) with 20 pF of cap_cmim. The switching point is then vsource plus one
        subthreshold Vgs, and the source line follows vdd.
      - rise bench (node_at_switch_v 0.47 V typical, 0.66 V slow, 0.46 V fast at 65 pA), and the
        switching bench of `make crossings`, which finds the reset level for 4.0 us at 5 nA at each
-       crossing: 0.136 V typical, 0.272 V slow, 0.037 V fast, against a DAC range of 0.04 to
-       0.37 V at typical (schematic).
+       crossing: 0.135 V typical, 0.270 V slow, 0.036 V fast, against a DAC range of 0.007 to
+       0.337 V at typical (schematic).
    * - G2
      - At 1 nA, 1.08 V and 0 C the generators of the eight pixels switch 14.0 to 19.3 us after
        the release although their nodes ramp together, spreads of 6.4% and 11.6% inside the two
@@ -155,9 +159,9 @@ Findings from the first simulations
        notes, "Stalled events at 1 nA and slow"). Feeding the feedback into the disconnect's
        middle ends the stall, but it brought out a race at the acknowledge's edge and is backed
        out for now (design notes, "Feedback into the disconnect's middle, tried").
-     - mismatch bench at slow: 6.63% over forty samples in CI; with the tried repair 1.89% at
-       code 18 but 38 of 40 samples complete (`signoff sim`, forty samples); interval_spread stays
-       in signoff/pending.
+     - mismatch bench at slow: 6.54% over forty samples at code 28 (6.63% at code 25 before the DAC
+       change); with the tried repair 1.89% at code 18 but 38 of 40 samples complete (`signoff
+       sim`, forty samples); interval_spread stays in signoff/pending.
 
 Findings on the first circuit
 -----------------------------
@@ -182,7 +186,7 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
        comparator on a copy of the branch current (join_g) opens the capacitor disconnect once the
        branch carries about 2.5 I_ph/G, a PMOS driven by it finishes the input's swing, and the
        branch is cut as it falls.
-     - energy bench, generator_charge_fc: 31.9 fC at typical, 30.2 at slow, 42.9 at fast, all at
+     - energy bench, generator_charge_fc: 31.8 fC at typical, 30.4 at slow, 42.9 at fast, all at
        1.32 V, against the plan's 30 (schematic)
    * - L2
      - The pixel handshake of 50 devices drew about 97 fC an event through slow edges into static
@@ -191,7 +195,7 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
      - A static cell of 21 devices besides its timer: a request latch whose keepers are cut by the
        set and clear inputs, a complex reset gate, and a timer whose ramp is current-starved from a
        pixel bias line and sensed by a precharged node with regeneration.
-     - energy bench, handshake_charge_fc: 26.4 fC at typical, 23.0 at slow, 37.0 at fast, against
+     - energy bench, handshake_charge_fc: 25.2 fC at typical, 23.7 at slow, 36.8 at fast, against
        the plan's 18 with the timer (schematic)
    * - L3
      - Rows of eight stopped with "timestep too small" at reltol 1e-4, and ran only at 1e-6 at
@@ -219,7 +223,7 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
      - A trim inside each mismatch sample would triple its CPU time.
      - serious
      - The mismatch bench runs at the code that the trim bench finds at slow, named in the deck.
-     - mismatch bench at code 25, the code of the trim run at slow (trim bench, schematic); each
+     - mismatch bench at code 28, the code of the trim run at slow (trim bench, schematic); each
        pixel fires once from the global reset
    * - V1
      - A reset timer in row_handshake deadlocks the row or cuts a late pixel's reset short.

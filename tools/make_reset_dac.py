@@ -12,8 +12,8 @@ TAPS = 2 ** BITS
 # String sections, all rppd at one width
 RES_WIDTH = "1u"
 UNIT_LENGTH = "8u"
-BOTTOM_LENGTH = "30.8u"
-TOP_LENGTH = "80.35u"
+BOTTOM_LENGTH = "5.32u"
+TOP_LENGTH = "83.63u"
 TOP_UNITS = 8
 
 # Decoder devices
@@ -26,8 +26,8 @@ INV_LENGTH = 0.13
 PORTS = [("vdd", "iopin"), ("vss", "iopin")] + \
     [(f"code{bit}", "ipin") for bit in reversed(range(BITS))] + [("vdac", "opin"), ("vsource", "opin")]
 
-# The tap that also feeds the pixels' vsource line, 0.2107 vdd
-SOURCE_TAP = 20
+# The tap that also feeds the pixels' vsource line, 0.2101 vdd
+SOURCE_TAP = 23
 
 MOS_FORMAT = ('format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m '
               'as=@as ad=@ad ps=@ps pd=@pd"')
@@ -79,13 +79,13 @@ def rppd(lines, name, x, y, plus, minus, length, body="vss"):
 
 def string(lines):
     text(lines, -420, -80, "rppd string, 240 kOhm, 5 uA at 1.2 V", 0.3)
-    text(lines, -420, -50, "taps ratiometric to vdd, code 0 at vdd/30 and code 31 at 0.3083 vdd")
+    text(lines, -420, -50, "taps ratiometric to vdd, code 0 at 0.006 vdd and code 31 at 0.2811 vdd")
     y = 0
     nodes = ["vdd"] + [f"top{unit}" for unit in range(1, TOP_UNITS)] + ["tap31"]
     for unit in range(TOP_UNITS):
         rppd(lines, f"RTOP{unit + 1}", -300, y, nodes[unit], nodes[unit + 1], TOP_LENGTH, body="vdd")
         y += 80
-    text(lines, -250, 0, "top 0.6917 of the string, 8 units of 20.7 kOhm, over an n-well on vdd")
+    text(lines, -250, 0, "top 0.7189 of the string, 8 units of 21.6 kOhm, over an n-well on vdd")
     text(lines, -250, 20, "On the substrate these see up to the whole supply, and the row's runs stopped there with "
                           "timestep too small")
     for tap in range(TAPS - 1, 0, -1):
@@ -94,7 +94,7 @@ def string(lines):
             text(lines, -250, y, "unit 2.13 kOhm, 0.00887 of the string per code")
         y += 80
     rppd(lines, "RBOT", -300, y, "tap0", "vss", BOTTOM_LENGTH)
-    text(lines, -250, y, "bottom 0.0333 of the string, 7.99 kOhm")
+    text(lines, -250, y, "bottom 0.006 of the string, 1.44 kOhm, so that the fast corner's level lies above code 2")
     y += 120
     lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} -300 {y} 0 0 {{name=CSOURCE model=cap_cmim w=57.7u l=57.7u m=4 spiceprefix=X}}")
     label(lines, -300, y - 30, "vsource", right=False)

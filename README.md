@@ -10,7 +10,7 @@ two-stage Miller buffer set the level that every pixel resets to, and a SystemVe
 ```
  code[4:0] ──► reset_dac ──vdac──► reset_buffer ──vreset──┬── C_dec 20 pF
  (trim_sar)    rppd string, 240k   2-stage Miller, 12 uA   │
-               tap 20 ──vsource──┐                        │
+               tap 23 ──vsource──┐                        │
         ┌─────────────── pixel 0 … pixel 7 ───┴───────────┴──────────────┐
  pd[k] ─┤ integrator ──node──► event_generator ──fire──► pixel_handshake │
         │ C_int 45 fF, stacked  current feedback,         request, drive │
@@ -38,19 +38,19 @@ not met stay in signoff/pending.
 
 | row (specification) | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| generator rise, 10 to 90% at 1 V/ms | 5 ns max | 1.03 ns | 1.31 ns | 0.99 ns | rise | met |
+| generator rise, 10 to 90% at 1 V/ms | 5 ns max | 1.03 ns | 1.30 ns | 0.99 ns | rise | met |
 | generator rise, extracted pixel | 5 ns max | 4.68 ns | 6.31 ns | 4.31 ns | rise, signoff/pixel.toml | pending at slow |
-| energy per event at 5 nA, 1.32 V | 80 fJ max | 77.0 fJ | 70.3 fJ | 105.5 fJ | energy | pending at fast |
-| generator charge per event, beside it | (30 fC) | 31.9 fC | 30.2 fC | 42.9 fC | energy | recorded |
-| handshake charge per event, with its timer | (18 fC) | 26.4 fC | 23.0 fC | 37.0 fC | energy | recorded |
-| photodiode charge per event, beside it | (20 fC) | 16.4 fC | 24.3 fC | 8.8 fC | energy | recorded |
-| reset settling, 1% of the swing | 10 ns max, slow | | 6.9 ns | | reset | met |
+| energy per event at 5 nA, 1.32 V | 80 fJ max | 75.2 fJ | 71.3 fJ | 105.3 fJ | energy | pending at fast |
+| generator charge per event, beside it | (30 fC) | 31.8 fC | 30.4 fC | 42.9 fC | energy | recorded |
+| handshake charge per event, with its timer | (18 fC) | 25.2 fC | 23.7 fC | 36.8 fC | energy | recorded |
+| photodiode charge per event, beside it | (20 fC) | 16.3 fC | 24.2 fC | 8.8 fC | energy | recorded |
+| reset settling, 1% of the swing | 10 ns max, slow | | 6.8 ns | | reset | met |
 | vreset bump, eight-pixel case | (crosstalk) | | 1.4 mV | | reset | recorded |
-| trimmed interval at 5 nA | 3.8 to 4.2 us | 4.01 us, code 9 | 3.97 us, code 25 | 3.92 us, code 0 | trim | met |
-| interval spread at 1 nA, 40 samples | 3% max, slow | | 6.63%, code 25 | | mismatch | pending |
+| trimmed interval at 5 nA | 3.8 to 4.2 us | 4.00 us, code 12 | 3.95 us, code 28 | 4.06 us, code 2 | trim | met |
+| interval spread at 1 nA, 40 samples | 3% max, slow | | 6.54%, code 28 | | mismatch | pending |
 | mismatch yield, 40 samples | 39 of 40, slow | | 40 of 40 | | mismatch | met |
 | dark supply current | 40 uA max, typical | 19.2 uA | (14.2 uA) | (25.4 uA) | dark | met |
-| buffer phase margin, codes 0 and 31 | 60 deg min | 80.5 deg | 78.9 deg | 80.9 deg | buffer_loop | met |
+| buffer phase margin, codes 0 and 31 | 60 deg min | 80.7 deg | 79.2 deg | 81.1 deg | buffer_loop | met |
 | row function, pixels ok | 8, typical | 8 | | | function | met |
 | row function at every corner | 8 | 8 | 8 | 8 | function | met |
 | model agreement | 3% max | | | | model | not built |
@@ -65,9 +65,10 @@ the specification holds that row at typical.
 
 The energy is what the pixel draws from its own supplies over one cycle at a reset level of
 0.166 vdd. At fast and 70 C the mirror and the handshake's gates draw about 80 fC an event against
-58 fC at typical, and the row stays pending there. The dark current splits into 11.9 uA of
+57 fC at typical, and the row stays pending there. The dark current splits into 11.9 uA of
 buffer, 5.0 uA of string and 2.3 uA of the pixel column, most of it the pixels' bias branches in
-row_handshake (dark bench, typical). In the eight-pixel reset case the first pixel to fire takes
+row_handshake (dark bench, typical); at slow 8.6, 4.1 and 1.6 uA (14.2 uA), at fast 16.1, 6.1 and
+3.2 uA (25.4 uA). In the eight-pixel reset case the first pixel to fire takes
 the acknowledge and the others wait for the next one, as the handshake rule requires; the reset
 bench counts them as unsettled_all (7 at slow) and records the bump of vreset over that
 acknowledge. The bump of all eight nodes reset at once by the global reset is not measured.
@@ -86,22 +87,27 @@ and doc/pixel_row_layout.png are drawn from the GDS by `$PYTHON_EXE tools/plot_l
 Corner crossings beyond the three sign-off corners (slow and fast with the other supply and
 temperature ends, and with the opposite resistor and capacitor corners) run outside CI with `make
 crossings` (rise, energy, dark, buffer_loop, switching and leakage benches). The switching bench
-finds the reset level that gives 4.0 us at 5 nA: 0.136 V at typical (DAC 0.040 to 0.370 V),
-0.272 V at slow (0.036 to 0.332 V) and 0.037 V at fast, 7 mV below code 0, where the trim lands at
-code 0. At fast, 70 C and 1.08 V it needs -0.019 V, out of range (signoff/pending). The node's
-whole leakage with the reset switch off is 20.8 pA at typical and 43.7 pA at fast (leakage bench).
+finds the reset level that gives 4.0 us at 5 nA: 0.135 V at typical (DAC 0.007 to 0.337 V),
+0.270 V at slow (0.006 to 0.303 V) and 0.036 V at fast (0.008 to 0.371 V), codes 12.0, 27.6 and
+2.4, where the trim bench lands on codes 12, 28 and 2. The crossings need 0.258 V at slow and cold,
+0.245 V at slow with bcs passives and 0.076 V at fast with wcs passives (codes 26.3, 24.9 and 5.8);
+at fast, 70 C and 1.08 V the pixel needs -0.020 V, below code 0 (signoff/pending). The buffer's
+phase margin at codes 0 and 31 is 77.8 to 82.6 degrees over all seven corners. The node's
+whole leakage with the reset switch off is 20.8 pA at typical and 44.1 pA at fast (leakage bench).
 
-The mismatch figures above come from the forty samples of `signoff run signoff/oder.toml` in CI, at
-code 25, the code of the trim run at slow. Every sample fires and completes its handshakes, but the
-intervals spread by 6.63%: at 1 nA and 1.08 V some generators stall after their node has passed the
-switching point (design notes, "Stalled events at 1 nA and slow"), and inside single samples the
-eight pixels' intervals spread by 6.4% and 11.6% (14.0 to 19.3 us after the release). The spread
-row stays pending. A repair that feeds the generator's feedback into the middle of the disconnect
-ends the stall and gave 1.89% over forty samples, but only 38 of them completed their handshakes,
-because of a race at the acknowledge's edge (design notes, "Feedback into the disconnect's middle,
-tried"), so it is not in the pixel yet. A function run takes 15 to 25 minutes a corner on one core, a trim run 27 to 32
-and a mismatch sample about 14, above the plan's budgets of 10, 20 and 1.5 (design notes, "Solver
-options and the cost of an event").
+The mismatch figures above come from forty samples of `signoff sim signoff/oder.toml mismatch
+--corner slow --samples 40` at code 28, the code of the trim run at slow (6.63% at code 25, the
+same level before the DAC's bottom was lowered, in the previous CI). Every sample fires and
+completes its handshakes, but the intervals spread by 6.54%: at 1 nA and 1.08 V some generators
+stall after their node has passed the switching point (design notes, "Stalled events at 1 nA and
+slow"), and inside single samples the eight pixels' intervals spread by 6.4% and 11.6% (14.0 to
+19.3 us after the release). The spread row stays pending. A repair that feeds the generator's
+feedback into the middle of the disconnect ends the stall and gave 1.89% over forty samples, but
+only 38 of them completed their handshakes, because of a race at the acknowledge's edge (design
+notes, "Feedback into the disconnect's middle, tried"), so it is not in the pixel yet. A function
+run takes 15 to 25 minutes a corner on one core, a trim run 27 to 32 and a mismatch sample about
+14, above the plan's budgets of 10, 20 and 1.5 (design notes, "Solver options and the cost of an
+event").
 
 ## Set-up and use
 
