@@ -410,6 +410,12 @@ code 0, before the search, so it now shows this offset (3.1 mV at typical, 4.8 m
 rather than the settling that it was added for. The buffer's phase margin at codes 0 and 31 stays
 at 77.8 degrees or more at every crossing (buffer_loop bench).
 
+The lower bottom works round the spread of the switching point rather than its cause: at slow it
+is 0.634 V (switching bench), above the plan's 0.59 V, because of the stall of "Stalled events at
+1 nA and slow". The tried repair of "Feedback into the disconnect's middle, tried" brought it to
+0.509 V; once that lands, the string's bottom can move back up, away from the buffer's offset at
+the lowest codes.
+
 Race at the acknowledge's edge, two-pixel runs
 ----------------------------------------------
 

@@ -218,7 +218,10 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
      - vreset was still settling when the search started.
      - serious
      - The search starts at 11 us, after vreset has settled.
-     - trim bench, start_error_mv
+     - trim bench, start_error_mv: 3.1 mV at typical, 2.5 at slow and 4.8 at fast, read at
+       code 0 before the search, where the buffer's output sits 2.4 to 4.9 mV above vdac since
+       the DAC's bottom was lowered (design notes, "Trim range at the fast corner"), so the
+       figure no longer separates settling from that offset
    * - L6
      - A trim inside each mismatch sample would triple its CPU time.
      - serious
