@@ -18,14 +18,14 @@ xcode vdd 0 code4 code3 code2 code1 code0 code_fixture code={code}
 
 * One event each: every pixel goes dark after its first request, so the rest of the run costs
 * few time points.
-xevent0 vpd pd0 col_req_n0 reset one_event light={light}
-xevent1 vpd pd1 col_req_n1 reset one_event light={light}
-xevent2 vpd pd2 col_req_n2 reset one_event light={light}
-xevent3 vpd pd3 col_req_n3 reset one_event light={light}
-xevent4 vpd pd4 col_req_n4 reset one_event light={light}
-xevent5 vpd pd5 col_req_n5 reset one_event light={light}
-xevent6 vpd pd6 col_req_n6 reset one_event light={light}
-xevent7 vpd pd7 col_req_n7 reset one_event light={light}
+xevent0 vpd pd0 col_req_n0 reset event_limit light={light}
+xevent1 vpd pd1 col_req_n1 reset event_limit light={light}
+xevent2 vpd pd2 col_req_n2 reset event_limit light={light}
+xevent3 vpd pd3 col_req_n3 reset event_limit light={light}
+xevent4 vpd pd4 col_req_n4 reset event_limit light={light}
+xevent5 vpd pd5 col_req_n5 reset event_limit light={light}
+xevent6 vpd pd6 col_req_n6 reset event_limit light={light}
+xevent7 vpd pd7 col_req_n7 reset event_limit light={light}
 
 .save v(vdd) v(reset) v(row_ack) v(col_req_n0) v(col_req_n1) v(col_req_n2) v(col_req_n3) v(col_req_n4)
 + v(col_req_n5) v(col_req_n6) v(col_req_n7) v(code0) v(code1) v(code2) v(code3) v(code4)

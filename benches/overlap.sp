@@ -22,8 +22,8 @@ xcode vdd 0 code4 code3 code2 code1 code0 code_fixture code={code}
 * fire on its own feedback, and an event cut off by the end of the run would count as a missing
 * handshake. A 20 nA pixel first fires 0.7 us (fast) to 2.4 us (slow) after the release
 * (function bench), well inside the 6 us run.
-xevent0 vpd pd0 col_req_n0 reset one_event light={i0}
-xevent1 vpd pd1 col_req_n1 reset one_event light={i1}
+xevent0 vpd pd0 col_req_n0 reset event_limit light={i0}
+xevent1 vpd pd1 col_req_n1 reset event_limit light={i1}
 
 .save v(vdd) v(reset) v(row_ack) v(col_req_n0) v(col_req_n1)
 + v(xrow.xcore.xpixel0.xcore.fire_b) v(xrow.xcore.xpixel1.xcore.fire_b)

@@ -56,13 +56,13 @@ xbuf0 code0 bit0 vdd vss sg13g2_buf_1
 
 .ends code_fixture
 
-* One event a pixel: a latch cleared by the global reset and set by the pixel's first request
-* draws light back out of the node, so the pixel stays dark after its first event. Give light the
-* pixel's photocurrent.
-.subckt one_event vpd pd col_req_n reset light=1n
+* Light limit: a latch pair cleared by the global reset and clocked by the pixel's requests draws
+* the light back out of the node once the pixel has made `events` requests (1 or 2), so the pixel
+* stays dark after them. Give light the pixel's photocurrent.
+.subckt event_limit vpd pd col_req_n reset light=1n events=1
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_light dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
-.model first_event d_dff
+.model counted d_dff
 .model falling d_inverter
 .model high d_pullup
 .model low d_pulldown
@@ -72,7 +72,8 @@ alow dlow low
 areset [reset] [dreset] to_digital
 arequest [col_req_n] [drequest] to_digital
 aedge drequest dfall falling
-afirst dhigh dfall dlow dreset dfired dlit first_event
-afired [dfired] [fired] to_light
-bdark pd vpd i={light}*v(fired)
-.ends one_event
+afirst dhigh dfall dlow dreset dfirst dfirst_b counted
+asecond dfirst dfall dlow dreset dsecond dsecond_b counted
+alight [dfirst dsecond] [first second] to_light
+bdark pd vpd i={light*(2-events)}*v(first) + {light*(events-1)}*v(second)
+.ends event_limit

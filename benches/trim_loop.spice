@@ -4,12 +4,13 @@
 + reset_release=1.5u start_time=2.1u
 
 * reset and start with 100 ps edges; the 100 MHz clock runs inside the cosimulation, and the
-* outputs follow the edges of a 10 MHz strobe, at most 50 ns late
+* outputs follow the edges of a 3.3 MHz strobe, at most 150 ns late. Each strobe edge costs the
+* row about eight time points, so a 10 MHz strobe took more than half of the trim run's points.
 vreset_n reset_n vss pwl(0 0 {reset_release} 0 {reset_release+100p} {vdd})
 vstart start_in vss pwl(0 0 {start_time} 0 {start_time+100p} {vdd} {start_time+200n} {vdd} {start_time+200.1n} 0)
 rstart start_in start 1k
 cstart start vss 5f
-vstrobe strobe vss pulse(0 {vdd} 0 100p 100p 49.9n 100n)
+vstrobe strobe vss pulse(0 {vdd} 0 100p 100p 149.9n 300n)
 
 * The bridges and d_cosim default to 1 ns delays, so they are set near the 100 ps edges.
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
