@@ -354,6 +354,57 @@ def test_mismatch_fails_on_bad_input(tmp_path):
     failed(post("mismatch"), "SIGNOFF_DIR is not set")
 
 
+# stall
+
+STALL_RELEASE = 100 * NS
+
+
+def stall_lines(stalls, openings=None):
+    """join_g and fire_b of events that each fire some time after join_g drops 120 mV below vdd.
+
+    A dip of join_g and a fall of fire_b before the release stand for the supply ramp."""
+    starts = [STALL_RELEASE + 1 * US * (index + 1) for index in range(len(stalls))]
+    openings = starts if openings is None else openings
+    join_g = [(0.0, VDD), (30 * NS, VDD), (40 * NS, 0.0), (60 * NS, 0.0), (70 * NS, VDD)]
+    fire_b = [(0.0, VDD), (49.5 * NS, VDD), (50.5 * NS, 0.0), (69.5 * NS, 0.0), (70.5 * NS, VDD)]
+    for start, opening, stall in zip(starts, openings, stalls):
+        event = start + stall
+        if opening is None:
+            join_g += [(event + 1 * NS, VDD)]
+        else:
+            join_g += [(opening - 0.5 * NS, VDD), (opening + 0.5 * NS, VDD - 0.24), (event - 1 * NS, VDD - 0.3),
+                       (event + 1 * NS, 0.0), (event + 40 * NS, 0.0), (event + 41 * NS, VDD)]
+        fire_b += [(event - 0.5 * NS, VDD), (event + 0.5 * NS, 0.0), (event + 30 * NS, 0.0), (event + 31 * NS, VDD)]
+    reset = logic(True, [(STALL_RELEASE, False)])
+    return {"vdd": [(0.0, VDD)], "reset": reset, "join_g": join_g, "fire_b": fire_b}
+
+
+@pytest.mark.parametrize("stalls", [(300 * NS, 100 * NS, 200 * NS), (100 * NS, 200 * NS, 300 * NS)])
+def test_stall(tmp_path, stalls):
+    time, columns = sample(stall_lines(stalls), 4 * US, 1 * NS)
+    write_waves(tmp_path / "stall.txt", time, columns)
+    values = figures(post("stall", folder=tmp_path))
+    assert values == pytest.approx({"stall_max_ns": 300, "stall_mean_ns": 200, "events": 3}, rel=1e-6)
+
+
+def test_stall_fails_on_an_event_without_an_opening(tmp_path):
+    time, columns = sample(stall_lines((300 * NS, 100 * NS), openings=(1.1 * US, None)), 3 * US, 1 * NS)
+    write_waves(tmp_path / "stall.txt", time, columns)
+    failed(post("stall", folder=tmp_path), "join_g has not fallen 120 mV below vdd")
+
+
+def test_stall_fails_on_bad_input(tmp_path):
+    time, columns = sample(stall_lines((300 * NS,)), 2 * US, 1 * NS)
+    columns["fire_b"] = np.full(time.shape, VDD)
+    write_waves(tmp_path / "stall.txt", time, columns)
+    failed(post("stall", folder=tmp_path), "fire_b never falls")
+
+    del columns["join_g"]
+    columns["fire_b"] = np.interp(time, *zip(*stall_lines((300 * NS,))["fire_b"]))
+    write_waves(tmp_path / "stall.txt", time, columns)
+    failed(post("stall", folder=tmp_path), "no column join_g")
+
+
 # Real ngspice output
 
 def spice_deck(name, lines, filters, stop, step, digits):
@@ -455,3 +506,14 @@ def test_real_output_at_default_precision_fails(tmp_path):
     lines = {"vdd": [(0.0, VDD)], "reset": [(0.0, VDD), (30 * US, VDD), (30.00000001 * US, 0.0)]}
     simulate(tmp_path, "mismatch", lines, {"reset": ("1k", "1p")}, "60u", "1n", digits=None)
     failed(post("mismatch", folder=tmp_path), "numdgt")
+
+
+def test_real_stall(tmp_path):
+    lines = stall_lines((300 * NS, 100 * NS))
+    simulate(tmp_path, "stall", lines, {"fire_b": ("1k", "0.1p")}, "3u", "1n")
+    values = figures(post("stall", folder=tmp_path))
+
+    # The RC filter of 0.1 ns delays fire_b's half-vdd crossing by about 0.07 ns.
+    assert values["stall_max_ns"] == pytest.approx(300, abs=0.2)
+    assert values["stall_mean_ns"] == pytest.approx(200, abs=0.2)
+    assert values["events"] == 2

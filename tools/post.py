@@ -32,6 +32,7 @@ BUMP_AFTER_OPEN = 200e-9
 EVENT_BEFORE_DONE = 200e-9
 AFTER_DONE = 50e-9
 COMPLETION_SHARE = 0.8
+DISCONNECT_DROP = 0.12
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -292,6 +293,31 @@ def measure_mismatch(waves, options):
     return figures
 
 
+# stall: the disconnect opening to the output's fall
+
+def measure_stall(waves, options):
+    logic = Logic(waves)
+    release = need(last_before(logic.falling("reset"), math.inf), "reset never falls")
+    events = logic.falling("fire_b")
+    events = events[events > release]
+    if not events.size:
+        raise MeasureError(f"fire_b never falls after the reset release at {release:.6g} s")
+
+    # join_g idles at vdd, and each event is timed from the point where it has fallen this far below
+    openings = falling(waves.time, waves["join_g"] - waves["vdd"], -DISCONNECT_DROP)
+    stalls = []
+    start = release
+    for event in events:
+        opening = last_before(openings, event)
+        if opening is None or opening <= start:
+            raise MeasureError(f"fire_b falls at {event:.6g} s, but join_g has not fallen "
+                               f"{DISCONNECT_DROP * 1e3:.0f} mV below vdd since {start:.6g} s")
+        stalls.append(event - opening)
+        start = event
+    return [("stall_max_ns", max(stalls) * 1e9), ("stall_mean_ns", float(np.mean(stalls)) * 1e9),
+            ("events", len(stalls))]
+
+
 # overlap: a second pixel fires inside the first pixel's acknowledge
 
 OVERLAP_PIXELS = (0, 1)
@@ -351,6 +377,7 @@ BENCHES = {
     "trim": measure_trim,
     "function": measure_function,
     "mismatch": measure_mismatch,
+    "stall": measure_stall,
     "overlap": measure_overlap,
 }
 
