@@ -5,8 +5,8 @@
 
 .param photo=1n
 
-* code 28, the level that the mismatch bench runs at
-.param level={0.254*vdd}
+* code 21, the level that the mismatch bench runs at
+.param level={0.192*vdd}
 
 vpixel vdd 0 pwl(0 0 1u {vdd})
 vcathode vpd 0 pwl(0 0 1u {vdd})
@@ -19,7 +19,7 @@ xfixture vdd_row 0 ack rst_g req_n col_n vreset vsource vbias pixel_fixture rele
 .save v(vdd) v(rst_g) v(xpixel.xcore.xgenerator.join_g) v(xpixel.xcore.fire_b)
 
 .control
-* At slow the events come about 14 us apart, so the run holds four of them.
+* At slow the events come about 17 us apart, so the run holds three of them.
 tran 10n 60u 0 50n
 let reset = v(rst_g)
 let join_g = v(xpixel.xcore.xgenerator.join_g)

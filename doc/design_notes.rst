@@ -438,3 +438,97 @@ as well, to stop the set current once the latch has flipped, made the set itself
 both pixels' requests came after row_ack at every delta. Neither change is in the circuit; the race
 stays open (signoff/pending, handshake_race), and the late window still needs a latch that decides
 before the acknowledge can cut it.
+
+Feedback into the disconnect's middle
+-------------------------------------
+
+M7's drain now sits on join, between M12 and M13, as in "Feedback into the disconnect's middle,
+tried". During the integration the feedback reaches C_int through M12, and once join_g has opened
+M12 it keeps lifting the input alone, so the finisher only completes a swing that the mirror has
+already started. A rule that the finisher turns on before the disconnect opens cannot hold,
+because the output flips only at hundreds of nA of branch current. The feedback path stays closed
+from the reset release to the event, and only the clear opens it.
+
+The stall bench times every event of one pixel at 1 nA from join_g 120 mV below vdd to fire_b at
+half vdd, at the reset level of the mismatch bench. Over six mismatch samples at slow (`signoff sim
+signoff/oder.toml stall --corner slow --samples 6`, reset level of code 21) the longest event of a
+sample took 827 to 3,171 ns before the change and 30.6 to 85.3 ns after it, at about 12 s of CPU a
+run. At the level of code 28 the same samples gave 826 to 3,179 ns and 30.7 to 85.4 ns. At typical
+and fast, one run each without mismatch, an event takes 127 and 93 ns after the change. Most of
+it is join_g's own fall while the branch current grows: at typical join_g takes 100 ns to get from
+the bench's mark (1.08 V) to 0.90 V and 27 ns from there to the output's fall. The bench's row is
+a stretch row at slow only (100 ns).
+
+The other benches, schematic, before and after the change (energy at 1.32 V, the row's supply):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - typical
+     - slow
+     - fast
+   * - rise, ns (rise)
+     - 1.03 to 1.04
+     - 1.30 to 1.30
+     - 0.99 to 1.01
+   * - energy, fJ (energy)
+     - 75.2 to 76.0
+     - 71.3 to 67.0
+     - 105.3 to 106.0
+   * - generator charge, fC (energy)
+     - 31.8 to 31.8
+     - 30.4 to 27.4
+     - 42.9 to 43.4
+   * - handshake charge, fC (energy)
+     - 25.2 to 25.8
+     - 23.7 to 23.4
+     - 36.8 to 36.9
+   * - time points an event (energy)
+     - 1,134 to 1,137
+     - 1,206 to 1,213
+     - 1,023 to 1,034
+   * - switching point at 5 nA, V (switching)
+     - 0.480 to 0.473
+     - 0.634 to 0.508
+     - 0.456 to 0.453
+   * - vreset for 4.0 us at 5 nA, V (switching)
+     - 0.135 to 0.134
+     - 0.270 to 0.210
+     - 0.036 to 0.036
+
+The node's leakage at fast stays at 44.1 pA (leakage bench). At fast, 70 C and 1.08 V the
+switching point is 0.364 V and the pixel still needs -0.020 V. The
+DAC spans 7.2 to 337 mV at typical, 6.4 to 303 mV at slow and 7.9 to 371 mV at fast, so the
+switching bench puts the trim at codes 11.9, 21.3 and 2.4, and the trim bench lands on code 21 at
+slow (4.04 us, 8.3 minutes of CPU), code 12 at typical (3.99 us) and code 2 at fast (4.06 us).
+The crossings need 0.192 V at slow and cold, 0.171 V at slow with bcs passives and 0.076 V at
+fast with wcs passives (codes 19.3, 17.1 and 5.8). The mismatch bench now runs at code 21 and the stall bench at
+its level, 0.192 vdd. The string's bottom stays where "Trim range at the fast corner" put it,
+because fast still needs code 2.4. No run of this change at chgtol 1e-18 stopped with "timestep
+too small".
+
+In the reset bench at slow the one-pixel case settles in 5.2 ns instead of 6.8 ns, because the node
+switches lower and the swing is 371 mV instead of 687 mV. The bump of vreset in the eight-pixel
+case went from 1.4 to 7.2 mV. The seven pixels that wait now get their acknowledge 95 ns after the
+first pixel's acknowledge ends instead of 430 ns, inside the 200 ns over which the bump is read, so the figure now
+holds their own reset.
+
+In the drawn pixel join had its track in the lowest slot of the channel between the generator's
+rows. M7's drain stub then ran down from the PMOS row on the same metal2 column as M2's gate stub
+(join_g) from the NMOS row, and LVS found join and join_g merged (`signoff run signoff/pixel.toml
+--only drc,lvs`). join now runs on metal1 in the node's slot, above join_g's, and the pixel is DRC
+and LVS clean. The extracted rise is 4.66, 6.29 and 4.34 ns at typical, slow and fast, against
+4.68, 6.31 and 4.31 ns before, so the input's wiring still sets it at slow.
+
+Four samples of the mismatch bench at slow and code 21 (`signoff sim signoff/oder.toml mismatch
+--corner slow --samples 4`) gave interval ratios of 0.990, 0.976, 0.990 and 1.057 with every
+handshake complete, 3.61% against the 3% limit, at about 162 s of CPU and 11,400 to 11,800 time
+points a sample. Inside each sample the eight intervals spread by 1.2 to 2.5%. The same four
+samples, run again with two generators' nodes saved, show that the 1.057 comes from pixel 0 of
+the fourth sample, which fired 19.25 us after the release against 17.8 to 18.7 us for the others.
+It did not stall (58 ns from join_g's mark to the output's fall), but its node stood at 0.514 V
+when it fired against 0.484 V for pixel 1, and its mirror output stood 10 to 15 mV below pixel
+1's all through the integration, so it is a mismatch of the mirror and the input device. Four
+samples cannot tell such a tail from a spread above 3%, and the forty-sample run has not been
+repeated since the change.

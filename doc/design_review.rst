@@ -33,7 +33,7 @@ Findings on the plan
        falls, a local timer withdraws the request only after the capacitor has rejoined, and a
        half-size dummy takes up the injection.
      - reset bench: settle_ns, error_10ns_mv and error_open_mv. The acknowledged
-       node settles in 6.8 ns at slow and is 0.43 mV off at 10 ns (reset bench, schematic).
+       node settles in 5.2 ns at slow and is 0.31 mV off at 10 ns (reset bench, schematic).
    * - R3
      - The DAC range misses the fast and slow ends once the taps follow vdd.
      - serious
@@ -42,7 +42,7 @@ Findings on the plan
        0.006 of the string (code 0 at 7 mV, code 31 at 0.337 V at typical) and vsource moved
        from tap 20 to tap 23, which keeps it at 0.21 vdd (design notes, "Trim range at the fast
        corner").
-     - trim bench at every corner (code 12 and 4.00 us at typical, code 28 and 3.95 us at slow,
+     - trim bench at every corner (code 12 and 3.99 us at typical, code 21 and 4.04 us at slow,
        code 2 and 4.06 us at fast, schematic), and the switching bench of `make crossings`
        (see G1 below). At fast, 70 C and 1.08 V the needed level still lies below code 0; that
        crossing is open (signoff/pending, trim_range_fast_hot_low).
@@ -75,7 +75,7 @@ Findings on the plan
      - A long-channel reset switch cannot settle in 10 ns at slow.
      - serious
      - Two stacked minimum-length switches of W 0.3 um.
-     - reset bench at slow (6.8 ns). The leakage bench of `make crossings` gives the node's whole
+     - reset bench at slow (5.2 ns). The leakage bench of `make crossings` gives the node's whole
        leakage with the switch off, 44.1 pA at fast. A DC operating point at fast and 70 C, run
        outside the sign-off with the node at 0.18 V, puts 2.0 pA through the switch itself; the
        whole node stays open (signoff/pending, node_leakage).
@@ -145,23 +145,25 @@ Findings from the first simulations
      - The input device's source sits on a row line, vsource, taken from tap 23 of the DAC
        string (0.21 vdd) with 20 pF of cap_cmim. The switching point is then vsource plus one
        subthreshold Vgs, and the source line follows vdd.
-     - rise bench (node_at_switch_v 0.47 V typical, 0.66 V slow, 0.46 V fast at 65 pA), and the
+     - rise bench (node_at_switch_v 0.47 V typical, 0.50 V slow, 0.45 V fast at 65 pA), and the
        switching bench of `make crossings`, which finds the reset level for 4.0 us at 5 nA at each
-       crossing: 0.135 V typical, 0.270 V slow, 0.036 V fast, against a DAC range of 0.007 to
+       crossing: 0.134 V typical, 0.210 V slow, 0.036 V fast, against a DAC range of 0.007 to
        0.337 V at typical (schematic).
    * - G2
      - At 1 nA, 1.08 V and 0 C the generators of the eight pixels switch 14.0 to 19.3 us after
        the release although their nodes ramp together, spreads of 6.4% and 11.6% inside the two
        samples run, against the 3% limit; one node rose to 0.83 V before its event.
      - serious
-     - Open. The comparator's output stops halfway, low enough to open the disconnect but not
-       low enough for the weakened finisher, so the input stalls while the node rises on (design
-       notes, "Stalled events at 1 nA and slow"). Feeding the feedback into the disconnect's
-       middle ends the stall, but it brought out a race at the acknowledge's edge and is backed
-       out for now (design notes, "Feedback into the disconnect's middle, tried").
-     - mismatch bench at slow: 6.54% over forty samples at code 28 (6.63% at code 25 before the DAC
-       change); with the tried repair 1.89% at code 18 but 38 of 40 samples complete (`signoff
-       sim`, forty samples); interval_spread stays in signoff/pending.
+     - The comparator's output stopped halfway, low enough to open the disconnect but not low
+       enough for the weakened finisher, so the input stalled while the node rose on (design
+       notes, "Stalled events at 1 nA and slow"). The feedback now enters the disconnect's
+       middle, so it keeps lifting the input once the disconnect opens (design notes, "Feedback
+       into the disconnect's middle"). The race at the acknowledge's edge that this brought out
+       in the first try stays open (signoff/pending, handshake_race).
+     - stall bench at slow, six samples: the longest event from 827 to 3,171 ns before and 30.6
+       to 85.3 ns after. Mismatch bench at slow: 6.54% over forty samples at code 28 before the
+       change, and 3.61% over four samples at code 21 after it, every handshake complete;
+       interval_spread stays in signoff/pending until forty samples are run.
 
 Findings on the first circuit
 -----------------------------
@@ -202,8 +204,8 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
        about 1,100 time points an event.
      - blocking
      - Nodes pushed past a rail were mended (the reset switch's middle node is held at vreset
-       while off), and the feedback enters the integration node, so the disconnect switch never
-       carries a current that reverses (design notes). The solver options are chosen on the
+       while off), and the feedback no longer enters the input, where the disconnect switch
+       carried a current that reversed (design notes). The solver options are chosen on the
        one-pixel bench: gear, reltol 1e-4, abstol 1e-15, chgtol 1e-18.
      - energy bench, points_per_event; the 200-point aim is not met (signoff/pending)
    * - L4
@@ -226,7 +228,7 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
      - A trim inside each mismatch sample would triple its CPU time.
      - serious
      - The mismatch bench runs at the code that the trim bench finds at slow, named in the deck.
-     - mismatch bench at code 28, the code of the trim run at slow (trim bench, schematic); each
+     - mismatch bench at code 21, the code of the trim run at slow (trim bench, schematic); each
        pixel fires once from the global reset
    * - V1
      - A reset timer in row_handshake deadlocks the row or cuts a late pixel's reset short.
@@ -249,8 +251,8 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
      - The mismatch bench's CPU time was understated.
      - serious
      - One event a pixel from a global reset, 1.5 minutes a sample, samples in parallel.
-     - .ci/run time; a sample takes about 14 minutes on one core at slow, against the plan's 1.5
-       (event_cost in signoff/pending)
+     - .ci/run time; a sample takes about 2.7 minutes on one core at slow (`signoff sim`, four
+       samples), against the plan's 1.5 (event_cost in signoff/pending)
    * - V5
      - The switching point's own shift bends 1/interval past 10% over the stretch row's range.
      - minor

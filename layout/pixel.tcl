@@ -26,7 +26,7 @@ set devices {
   g_m6 p 0.8 1.25 fb top vdd
   g_m4_dummy_left p 0.8 1.25 vdd vdd vdd
   g_m6_dummy_right p 0.8 1.25 vdd vdd vdd
-  g_m7 p 0.15 0.13 node clr fb
+  g_m7 p 0.15 0.13 join clr fb
   g_m8 n 0.15 2 join_g vin vsource
   g_m9 p 0.15 3 join_g vbias vdd
   g_m10 p 0.15 0.13 jr rst_b vdd
@@ -123,13 +123,13 @@ set tracks {
     {vreset m3 node m3 cn m1}
   }
   3 {
-    {x m1 join m1}
+    {x m1}
     {vsource m3 xs m1}
     {vin m3}
     {vreset m3 top m1}
     {join_g m3}
     {clr m3}
-    {node m3}
+    {node m3 join m1}
     {fb m1 clr_b m3}
     {vbias m3}
   }

@@ -66,9 +66,9 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 140 0 1 {name=l25 sig_type=std_logic lab=fb}
 C {lab_pin.sym} -20 170 0 0 {name=l26 sig_type=std_logic lab=clr}
-C {lab_pin.sym} 20 200 0 1 {name=l27 sig_type=std_logic lab=node}
+C {lab_pin.sym} 20 200 0 1 {name=l27 sig_type=std_logic lab=join}
 C {lab_pin.sym} 20 170 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {feedback switch onto the node side of the disconnect, closed from reset release to the event; only the clear opens it} -40 215 0 0 0.15 0.15 {}
+T {feedback switch into the disconnect's middle, closed from reset release to the event, opened only by the clear. It lifts the node through M12 while integrating, and the input alone once M12 opens} -40 215 0 0 0.15 0.15 {}
 T {capacitor disconnect from the branch current} -20 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 430 0 0 {name=M8 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

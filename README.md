@@ -38,17 +38,17 @@ not met stay in signoff/pending.
 
 | row (specification) | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| generator rise, 10 to 90% at 1 V/ms | 5 ns max | 1.03 ns | 1.30 ns | 0.99 ns | rise | met |
-| generator rise, extracted pixel | 5 ns max | 4.68 ns | 6.31 ns | 4.31 ns | rise, signoff/pixel.toml | pending at slow |
-| energy per event at 5 nA, 1.32 V | 80 fJ max | 75.2 fJ | 71.3 fJ | 105.3 fJ | energy | pending at fast |
-| generator charge per event, beside it | (30 fC) | 31.8 fC | 30.4 fC | 42.9 fC | energy | recorded |
-| handshake charge per event, with its timer | (18 fC) | 25.2 fC | 23.7 fC | 36.8 fC | energy | recorded |
-| photodiode charge per event, beside it | (20 fC) | 16.3 fC | 24.2 fC | 8.8 fC | energy | recorded |
-| reset settling, 1% of the swing | 10 ns max, slow | | 6.8 ns | | reset | met |
-| vreset bump, eight-pixel case | (crosstalk) | | 1.4 mV | | reset | recorded |
-| trimmed interval at 5 nA | 3.8 to 4.2 us | 4.00 us, code 12 | 3.95 us, code 28 | 4.06 us, code 2 | trim | met |
-| interval spread at 1 nA, 40 samples | 3% max, slow | | 6.54%, code 28 | | mismatch | pending |
-| mismatch yield, 40 samples | 39 of 40, slow | | 40 of 40 | | mismatch | met |
+| generator rise, 10 to 90% at 1 V/ms | 5 ns max | 1.04 ns | 1.30 ns | 1.01 ns | rise | met |
+| generator rise, extracted pixel | 5 ns max | 4.66 ns | 6.29 ns | 4.34 ns | rise, signoff/pixel.toml | pending at slow |
+| energy per event at 5 nA, 1.32 V | 80 fJ max | 76.0 fJ | 67.0 fJ | 106.0 fJ | energy | pending at fast |
+| generator charge per event, beside it | (30 fC) | 31.8 fC | 27.4 fC | 43.4 fC | energy | recorded |
+| handshake charge per event, with its timer | (18 fC) | 25.8 fC | 23.4 fC | 36.9 fC | energy | recorded |
+| photodiode charge per event, beside it | (20 fC) | 16.3 fC | 23.7 fC | 8.8 fC | energy | recorded |
+| reset settling, 1% of the swing | 10 ns max, slow | | 5.2 ns | | reset | met |
+| vreset bump, eight-pixel case | (crosstalk) | | 7.2 mV | | reset | recorded |
+| trimmed interval at 5 nA | 3.8 to 4.2 us | 3.99 us, code 12 | 4.04 us, code 21 | 4.06 us, code 2 | trim | met |
+| interval spread at 1 nA, 40 samples | 3% max, slow | | 3.61% over 4 samples, code 21 | | mismatch | pending |
+| mismatch yield, 40 samples | 39 of 40, slow | | 4 of 4 samples | | mismatch | pending |
 | dark supply current | 40 uA max, typical | 19.2 uA | (14.2 uA) | (25.4 uA) | dark | met |
 | buffer phase margin, codes 0 and 31 | 60 deg min | 80.7 deg | 79.2 deg | 81.1 deg | buffer_loop | met |
 | row function, pixels ok | 8, typical | 8 | | | function | met |
@@ -60,7 +60,9 @@ not met stay in signoff/pending.
 
 Beside the rows, the directed overlap case (overlap bench) has pixel 1 fire inside pixel 0's
 acknowledge; at typical, slow and fast both complete their handshakes, and pixel 1 requests 0.38,
-0.69 and 0.26 ns after row_ack falls. The dark current at slow and fast is recorded in brackets, as
+0.68 and 0.26 ns after row_ack falls. The stall bench, also a stretch row, times one pixel's
+events at 1 nA from join_g 120 mV below vdd to the output's fall: the longest takes 30.6 to 85.3 ns
+over six samples at slow. The dark current at slow and fast is recorded in brackets, as
 the specification holds that row at typical.
 
 The energy is what the pixel draws from its own supplies over one cycle at a reset level of
@@ -87,27 +89,26 @@ and doc/pixel_row_layout.png are drawn from the GDS by `$PYTHON_EXE tools/plot_l
 Corner crossings beyond the three sign-off corners (slow and fast with the other supply and
 temperature ends, and with the opposite resistor and capacitor corners) run outside CI with `make
 crossings` (rise, energy, dark, buffer_loop, switching and leakage benches). The switching bench
-finds the reset level that gives 4.0 us at 5 nA: 0.135 V at typical (DAC 0.007 to 0.337 V),
-0.270 V at slow (0.006 to 0.303 V) and 0.036 V at fast (0.008 to 0.371 V), codes 12.0, 27.6 and
-2.4, where the trim bench lands on codes 12, 28 and 2. The crossings need 0.258 V at slow and cold,
-0.245 V at slow with bcs passives and 0.076 V at fast with wcs passives (codes 26.3, 24.9 and 5.8);
+finds the reset level that gives 4.0 us at 5 nA: 0.134 V at typical (DAC 0.007 to 0.337 V),
+0.210 V at slow (0.006 to 0.303 V) and 0.036 V at fast (0.008 to 0.371 V), codes 11.9, 21.3 and
+2.4, where the trim bench lands on codes 12, 21 and 2. The crossings need 0.192 V at slow and cold,
+0.171 V at slow with bcs passives and 0.076 V at fast with wcs passives (codes 19.3, 17.1 and 5.8);
 at fast, 70 C and 1.08 V the pixel needs -0.020 V, below code 0 (signoff/pending). The buffer's
 phase margin at codes 0 and 31 is 77.8 to 82.6 degrees over all seven corners. The node's
 whole leakage with the reset switch off is 20.8 pA at typical and 44.1 pA at fast (leakage bench).
 
-The mismatch figures above come from forty samples of `signoff sim signoff/oder.toml mismatch
---corner slow --samples 40` at code 28, the code of the trim run at slow (6.63% at code 25, the
-same level before the DAC's bottom was lowered, in the previous CI). Every sample fires and
-completes its handshakes, but the intervals spread by 6.54%: at 1 nA and 1.08 V some generators
-stall after their node has passed the switching point (design notes, "Stalled events at 1 nA and
-slow"), and inside single samples the eight pixels' intervals spread by 6.4% and 11.6% (14.0 to
-19.3 us after the release). The spread row stays pending. A repair that feeds the generator's
-feedback into the middle of the disconnect ends the stall and gave 1.89% over forty samples, but
-only 38 of them completed their handshakes, because of a race at the acknowledge's edge (design
-notes, "Feedback into the disconnect's middle, tried"), so it is not in the pixel yet. A function
-run takes 15 to 25 minutes a corner on one core, a trim run 27 to 32 and a mismatch sample about
-14, above the plan's budgets of 10, 20 and 1.5 (design notes, "Solver options and the cost of an
-event").
+The mismatch figures above come from four samples of `signoff sim signoff/oder.toml mismatch
+--corner slow --samples 4` at code 21, the code of the trim run at slow. The generator's feedback
+now enters the middle of the capacitor disconnect, which ends the stall that made some generators
+wait 0.7 to 3.2 us at 1 nA and 1.08 V after their node had passed the switching point (stall bench,
+six samples at slow; design notes, "Stalled events at 1 nA and slow" and "Feedback into the
+disconnect's middle"). Before that change forty samples at code 28 spread by 6.54%, every one
+completing its handshakes. The four samples since spread by 3.61% with every handshake complete,
+one of them driven by a single pixel's mismatch without a stall. The forty-sample run has not been
+repeated, and when the same repair was tried before, 38 of 40 samples completed their handshakes
+because of a race at the acknowledge's edge, so both rows stay pending. A function run takes 15 to
+25 minutes a corner on one core, and a mismatch sample about 2.7 minutes, against the plan's
+budgets of 10 and 1.5 (design notes, "Solver options and the cost of an event").
 
 ## Set-up and use
 
