@@ -532,3 +532,46 @@ when it fired against 0.484 V for pixel 1, and its mirror output stood 10 to 15 
 1's all through the integration, so it is a mismatch of the mirror and the input device. Four
 samples cannot tell such a tail from a spread above 3%, and the forty-sample run has not been
 repeated since the change.
+
+Cost of the row's sign-off
+--------------------------
+
+The row's sign-off cost about 316 CPU-minutes, most of it in the forty mismatch samples (5.5 to
+6.5 minutes each), the trim runs (about 14 each) and the function runs (about 9 each). CI may run
+on two cores and stops a run after 120 minutes, so the whole of .ci/run has to stay within 200
+CPU-minutes. Three changes brought it down without fewer samples, corners or pixels. Figures are
+CPU seconds of `signoff sim signoff/oder.toml BENCH --corner C` on the schematic, one run at a
+time unless said.
+
+- ngspice runs every deck that holds an XSPICE element (the bench latches, d_cosim, bridges) at
+  trtol 1 unless `xtrtol` is given, which about doubles the time points of every event. The
+  decks now carry `xtrtol=7`, ngspice's usual trtol. A mismatch sample at slow went from 345 to
+  410 s (tool notes) to 160 to 210 s at 11,000 to 12,200 time points. Sample 1 of that run then
+  failed its handshake, on the race at the acknowledge's edge ("Race at the acknowledge's edge,
+  two-pixel runs"), while the same sample at trtol 1 had passed.
+- The trim bench's 10 MHz output strobe put about 320 time points into every microsecond of the
+  row, about 23,000 of the 40,000 points of the trim run at typical, because ngspice steps down at
+  each of its edges. The strobe now runs at 3.3 MHz, so a code or flag reaches the row at most
+  150 ns late, well inside the 4 us interval before the new level is used. The trim run at typical
+  went from 555 to about 300 s, and took 378 s at slow (code 27, 4.07 us) and 388 s at fast (code
+  2, 4.06 us).
+- The function bench turned each pixel's light off at a time estimated from its photocurrent, and
+  at typical the pixels made 27 requests where the figure needs 16. A latch pair per pixel
+  (event_limit in the row fixture) now draws the light back out after the second request. The
+  function run at typical went from 545 to 263 s, and took 318 s at slow.
+
+Two solver changes were tried and left out. trtol 10 (with xtrtol 10) cut the energy bench's
+points an event by 11% (1,138 to 1,013 at typical) with the energy and rise within 1% of the
+decks' options and within 2% of a run at reltol 1e-6 and abstol 1e-15 (the reference, since
+chgtol 1e-18 stops at reltol 1e-6 with "timestep too small" at the reset's release), but the
+mismatch bench then stopped with "timestep too small" in both samples at the stalled events; once
+the stall was repaired it ran and saved only 3% of a sample's time. trtol 15 cut 22% of the
+points but moved the rise at slow by 7%. KLU in place of ngspice's Sparse 1.3 took a quarter
+less time on the row's power-up alone but three times as long over a mismatch sample (1,035
+against 346 s for two samples).
+
+Each event still costs about 1,100 time points on one pixel and in the mismatch bench (energy
+bench's points_per_event 1,134 at typical; 11,400 to 11,800 points a mismatch sample, of which
+about 1,800 fall in the supply ramp, where the eight handshakes' latches resolve one by one),
+against the plan's 600. The remaining cost sits in the pixel's own edges, so it goes with the
+handshake's redesign.
