@@ -10,8 +10,4 @@ xcore vdd vdd vss node vreset vsource vbias ack rst_g req_n col_n pixel_core
 xintegrator vss node vreset rst rst_b integrator
 xgenerator vdd_generator vss node vsource vbias rst rst_b fire_b event_generator
 xhandshake vdd_handshake vss fire_b ack rst_g vbias req_n col_n rst rst_b pixel_handshake
-
-* pixel wiring, 20 um pitch
-cfire fire_b vss 0.6f
-crst rst vss 0.8f
 .ends pixel_core
