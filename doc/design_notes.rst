@@ -438,3 +438,70 @@ as well, to stop the set current once the latch has flipped, made the set itself
 both pixels' requests came after row_ack at every delta. Neither change is in the circuit; the race
 stays open (signoff/pending, handshake_race), and the late window still needs a latch that decides
 before the acknowledge can cut it.
+
+Energy at the trimmed level
+---------------------------
+
+The energy bench reset the pixel to a fixed 0.166 vdd. At fast that gives an interval of 1.76 us
+instead of 4.0 us, so the bench hid most of the pixel's leakage over an interval (105 fJ there,
+schematic). The bench now finds the level that gives 4.0 us at 5 nA and 1.32 V at its own corner.
+Two runs at 0.03 and 0.25 vdd give the interval between the first and second events, the level is
+interpolated between them, and the measured cycle (second request to third) then runs at that
+level. If that cycle is more than 2% off 4.0 us, a secant step through the last two runs follows,
+at most twice. The bench does this twice: once for pixel, which has one supply and which the
+sign-off replaces by the drawn pixel's extraction, and once for pixel_core, which stays schematic
+and keeps the generator's and the handshake's supplies apart. One corner costs 93 to 115 CPU
+seconds, about 14 events in six runs. A stand-in pixel with known currents in tests/cases checks
+the search and the charges.
+
+The schematic (wire loads removed, `--schematic`) at its own trimmed level:
+
+======================  ==========  ==========  ==========
+figure                  typical     slow        fast
+======================  ==========  ==========  ==========
+vreset for 4.0 us       0.163 V     0.278 V     0.036 V
+energy, one supply      74.9 fJ     67.2 fJ     116.4 fJ
+generator charge        31.2 fC     29.5 fC     44.0 fC
+handshake charge        25.5 fC     22.1 fC     44.8 fC
+photodiode charge       20.0 fC     20.0 fC     20.0 fC
+time points an event    1,150       1,203       1,075
+======================  ==========  ==========  ==========
+
+At fast the handshake draws 44.8 fC against 25.5 fC at typical. The pixel's dark bench holds one
+idle pixel after its global reset at fast and 70 C and reads 5.02 nA on the schematic, 4.23 nA of
+it in the handshake and 0.79 nA in the generator, about 17 fC over a 4.0 us interval. The plan
+holds a pixel to 1 nA there, and the bench carries that as a stretch row.
+
+Drawn pixel in the row's sign-off
+---------------------------------
+
+signoff/oder.toml now names the drawn pixel as a cell with its layout, so every deck that
+instantiates pixel simulates its extraction, and the estimated wire loads in pixel_core are gone.
+LVS still matches (`signoff run signoff/pixel.toml --only lvs`). The extracted nets carry about
+228 fF of wiring in all (`signoff extract`), among them the generator input 17.0 fF, rst 16.5 fF,
+done 14.2 fF, rst_b 13.6 fF, join_g 11.8 fF, clr_b 10.3 fF, e 10.2 fF, clr 10.1 fF and fire_b
+8.6 fF, against the plan's 6 fF on all the nets that swing each event. The row's benches on the
+extraction:
+
+- The energy at the trimmed level is 366.8 fJ at typical, 362.4 fJ at slow and 437.1 fJ at fast,
+  about five times the schematic's. The extraction needs 0.278 V, 0.394 V and 0.160 V for 4.0 us,
+  0.115 to 0.124 V above the schematic, because the input's wiring joins the integration capacitor
+  and the switching point rises.
+- The rise at 1 V/ms is 4.67 ns at typical, 6.29 ns at slow and 4.32 ns at fast, against 0.84,
+  0.99 and 0.86 ns on the schematic. The switching point rises by 52 mV at typical and 154 mV at
+  slow.
+- The trim at typical lands on code 23 (4.02 us) against code 12 on the schematic.
+- In the reset bench at slow, pixel 0 at 20 nA climbs to 0.92 V by 5 us without firing, so the
+  bench never sees an acknowledge and the reset settling has no value. The schematic settles in
+  6.76 ns.
+- In the mismatch bench at slow (code 28, two samples) the first events come 22 to 30 us after the
+  release, against 14 to 19 us on the schematic. One pixel of the first sample does not fire within
+  the run, so that sample counts as a failed handshake and prints no ratio.
+- The overlap bench at typical stops with an ngspice error, because signoff does not map its
+  probes of the generators' outputs inside the row (xrow.xcore.xpixel0.xcore.fire_b) onto the
+  extraction's flat net names, while it does map the rise bench's probe of a pixel at the top.
+- The function bench at typical passes with all eight pixels. The dark current of the row is
+  19.2 uA, unchanged.
+
+The cause of each miss is the drawing's wiring, and the fix is a compact drawing with short nets,
+which is layout work. The DAC is not re-centred for the extraction yet.
