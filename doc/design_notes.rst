@@ -446,13 +446,13 @@ The energy bench reset the pixel to a fixed 0.166 vdd. At fast that gives an int
 instead of 4.0 us, so the bench hid most of the pixel's leakage over an interval (105 fJ there,
 schematic). The bench now finds the level that gives 4.0 us at 5 nA and 1.32 V at its own corner.
 Two runs at 0.03 and 0.25 vdd give the interval between the first and second events, the level is
-interpolated between them, and the measured cycle (second request to third) then runs at that
-level. If that cycle is more than 2% off 4.0 us, a secant step through the last two runs follows,
-at most twice. The bench does this twice: once for pixel, which has one supply and which the
-sign-off replaces by the drawn pixel's extraction, and once for pixel_core, which stays schematic
-and keeps the generator's and the handshake's supplies apart. One corner costs 93 to 115 CPU
-seconds, about 14 events in six runs. A stand-in pixel with known currents in tests/cases checks
-the search and the charges.
+interpolated between them, and the measured cycle (second request to third) then runs at that level.
+If that cycle is more than 2% off 4.0 us, a secant step through the last two runs follows, at most
+twice. The bench does this twice: once for pixel, which has one supply and which the sign-off
+replaces by the drawn pixel's extraction, and once for pixel_core, which stays schematic and keeps
+the generator's and the handshake's supplies apart. One corner costs 93 to 115 CPU seconds on the
+extraction and 66 to 106 on the schematic, about 14 events in six runs. A stand-in pixel with known
+currents in tests/cases checks the search and the charges.
 
 The schematic (wire loads removed, `--schematic`) at its own trimmed level:
 
@@ -490,7 +490,10 @@ extraction:
 - The rise at 1 V/ms is 4.67 ns at typical, 6.29 ns at slow and 4.32 ns at fast, against 0.84,
   0.99 and 0.86 ns on the schematic. The switching point rises by 52 mV at typical and 154 mV at
   slow.
-- The trim at typical lands on code 23 (4.02 us) against code 12 on the schematic.
+- The trim lands on code 23 at typical and code 13 at fast (4.02 us each), against codes 12 and 2
+  on the schematic. At slow it keeps every trial bit up to code 30, where the interval is still
+  7.34 us (8.01 us at code 28), and the run ends before the search does. A straight line through
+  those two codes puts 4.0 us near 0.39 V, about nine steps above the DAC's top of 0.303 V.
 - In the reset bench at slow, pixel 0 at 20 nA climbs to 0.92 V by 5 us without firing, so the
   bench never sees an acknowledge and the reset settling has no value. The schematic settles in
   6.76 ns.
