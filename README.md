@@ -57,7 +57,7 @@ signoff/pending.
 | trimmed interval at 5 nA | 3.8 to 4.2 us | 4.02 us, code 23 | no value, past code 30 | 4.02 us, code 13 | trim, extracted | pending at slow |
 | trimmed interval, beside it | (3.8 to 4.2 us) | 4.00 us, code 12 | (3.95 us, code 28) | (4.06 us, code 2) | trim, schematic | recorded |
 | interval spread at 1 nA | 3% max, slow | | no ratio in sample 1, 0.883 in sample 2 | | mismatch, extracted, 2 samples | pending |
-| interval spread, beside it | (3%) | | (6.54%, code 28) | | mismatch, schematic, 40 samples | pending |
+| interval spread, beside it | (3%) | | (6.54%, code 28) | | mismatch, schematic, 40 samples | recorded |
 | mismatch yield | 39 of 40, slow | | 1 of 2 | | mismatch, extracted, 2 samples | pending |
 | mismatch yield, beside it | (39 of 40) | | (40 of 40) | | mismatch, schematic, 40 samples | recorded |
 | dark supply current | 40 uA max, typical | 19.2 uA | (14.2 uA) | (25.4 uA) | dark, extracted at typical | met |
@@ -66,7 +66,7 @@ signoff/pending.
 | buffer phase margin, codes 0 and 31 | 60 deg min | 80.7 deg | 79.2 deg | 81.1 deg | buffer_loop | met |
 | row function, pixels ok | 8, typical | 8 | | | function, extracted | met |
 | row function, beside it | (8) | 8 | | | function, schematic | recorded |
-| row function at every corner | 8 | 8 | (8) | (8) | function, extracted at typical | met at typical |
+| row function at every corner | 8 | 8 | (8) | (8) | function, extracted at typical | slow and fast not run extracted |
 | model agreement | 3% max | | | | model | not built |
 | rate linearity (stretch) | 10% max | | | | linearity | not built |
 | logic bench and reset test | 0 failures | | | | logic | not built |
