@@ -1,4 +1,4 @@
-* ODER energy bench: charge that one pixel draws over one event at 5 nA, at the reset level that gives 4.0 us
+* ODER energy bench: charge that one pixel draws over one event at 5 nA and 4.0 us
 
 .include $ROOT/netlist/pixel.spice
 .include $ROOT/benches/pixel_fixture.spice
@@ -32,9 +32,10 @@ xcore vdd_generator vdd_handshake 0 node vreset vsource vbias ack rst_g req_n co
 .endif
 
 .control
-* The interval is close to linear in the reset level. For each part, two runs on either side
-* of the level give it by interpolation, and the measured cycle then runs at that level. If
-* that cycle is more than 2% off 4.0 us, a secant step through the last two runs follows.
+* The interval is close to linear in the reset level. For each part, runs at a low and a high
+* level give the level for 4.0 us by a straight line, and the measured cycle then runs there. At
+* fast the schematic needs a little less than the low level and the extraction at slow a little
+* more than the high one. If the cycle is more than 2% off 4.0 us, a secant step follows.
 * Every run makes a new plot, so values that outlive a run are kept in variables.
 set tolerance = 0.02
 foreach part 1 2
