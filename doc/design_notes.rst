@@ -488,8 +488,8 @@ extraction:
   0.115 to 0.124 V above the schematic, because the input's wiring joins the integration capacitor
   and the switching point rises.
 - The rise at 1 V/ms is 4.67 ns at typical, 6.29 ns at slow and 4.32 ns at fast, against 0.84,
-  0.99 and 0.86 ns on the schematic. The switching point rises by 52 mV at typical and 154 mV at
-  slow.
+  0.99 and 0.86 ns on the schematic. The switching point rises by 52 mV at typical, 154 mV at slow
+  and 70 mV at fast.
 - The trim lands on code 23 at typical and code 13 at fast (4.02 us each), against codes 12 and 2
   on the schematic. At slow it keeps every trial bit up to code 30, where the interval is still
   7.34 us (8.01 us at code 28), and the run ends before the search does. A straight line through
@@ -506,5 +506,5 @@ extraction:
 - The function bench at typical passes with all eight pixels. The dark current of the row is
   19.2 uA, unchanged.
 
-The cause of each miss is the drawing's wiring, and the fix is a compact drawing with short nets,
-which is layout work. The DAC is not re-centred for the extraction yet.
+The cause of each miss but the overlap bench's is the drawing's wiring, and the fix is a compact
+drawing with short nets, which is layout work. The DAC is not re-centred for the extraction yet.
