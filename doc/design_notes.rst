@@ -503,8 +503,13 @@ extraction:
 - The overlap bench at typical stops with an ngspice error, because signoff does not map its
   probes of the generators' outputs inside the row (xrow.xcore.xpixel0.xcore.fire_b) onto the
   extraction's flat net names, while it does map the rise bench's probe of a pixel at the top.
-- The function bench at typical passes with all eight pixels. The dark current of the row is
-  19.2 uA, unchanged.
+- The function bench passes with all eight pixels at typical and fast. At slow no pixel passes.
+  Each fires once after the global reset, and only pixel 0 (5 nA) fires again, 16.4 us later,
+  within the 30 us run. The rise bench with 20 nA of light instead of 65 pA shows why: at slow the
+  extracted generator switches only once the node has reached 1.135 V, against 0.844 V on the
+  schematic, so at the faster ramps of the row benches the node runs far past its switching point
+  before the output falls. The same lag leaves pixel 0 of the reset bench unfired at 0.92 V.
+- The dark current of the row at typical is 19.2 uA, unchanged.
 
 The cause of each miss but the overlap bench's is the drawing's wiring, and the fix is a compact
 drawing with short nets, which is layout work. The DAC is not re-centred for the extraction yet.
