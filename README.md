@@ -30,11 +30,15 @@ review of the plan in the design review (both in doc/).
 
 ## Results
 
-The figures below come from the schematic (xschem netlists of the leaf cells, hand-written SPICE
-above them, estimated wire loads) unless the row says "extracted", simulated by `signoff sim
-signoff/oder.toml BENCH --corner CORNER` at `method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18
-rshunt=1e12`; the run column names the bench. The limits are the specification's. Rows that are
-not met stay in signoff/pending.
+The row's sign-off (signoff/oder.toml) simulates the drawn pixel's extraction wherever a deck
+instantiates pixel, while the DAC, the buffer, the row handshake and the schematic core
+pixel_core of the energy and pixel dark benches stay schematic. Each figure below names its run:
+"extracted" is `signoff sim signoff/oder.toml BENCH --corner CORNER`, and "schematic" is the same
+command with `--schematic`, with the leaf cells' xschem netlists and no wire loads. Both run at
+`method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 rshunt=1e12`. The rows that the specification
+marks extracted (rise, energy, reset settling) take their status from the extraction, with the
+schematic's figures beside them. The limits are the specification's. Rows that are not met stay in
+signoff/pending.
 
 | row (specification) | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
@@ -51,12 +55,26 @@ not met stay in signoff/pending.
 | mismatch yield, 40 samples | 39 of 40, slow | | 4 of 4 samples | | mismatch | pending |
 | dark supply current | 40 uA max, typical | 19.2 uA | (14.2 uA) | (25.4 uA) | dark | met |
 | buffer phase margin, codes 0 and 31 | 60 deg min | 80.7 deg | 79.2 deg | 81.1 deg | buffer_loop | met |
-| row function, pixels ok | 8, typical | 8 | | | function | met |
-| row function at every corner | 8 | 8 | 8 | 8 | function | met |
+| row function, pixels ok | 8, typical | 8 | | | function, extracted | met |
+| row function, beside it | (8) | 8 | | | function, schematic | recorded |
+| row function at every corner | 8 | 8 | 0 | 8 | function, extracted | pending at slow |
 | model agreement | 3% max | | | | model | not built |
 | rate linearity (stretch) | 10% max | | | | linearity | not built |
 | logic bench and reset test | 0 failures | | | | logic | not built |
 | flow, violations and slack | 0, 0 ns | | | | flow | not built |
+
+Figures in brackets come from earlier runs of the schematic with its estimated wire loads, which
+were not repeated. The dark current's slow and fast figures are recorded only, as the
+specification holds that row at typical. The buffer's phase margin does not involve the pixel.
+
+The energy is what the pixel draws from its one supply over one cycle, from its second request to
+its third, at the reset level that gives 4.0 us at 5 nA and 1.32 V at that corner. The bench finds
+that level itself, and prints it (vreset_v) and the cycle's interval (interval_us, within 2% of
+4.0 us) beside energy_fj. It then repeats the search on the schematic core, whose generator and
+handshake have their own supplies, and prints their charges apart. The drawn pixel's nets carry
+about 228 fF of wiring, so its energy is about five times the schematic's, and its interval at a
+given level is longer (design notes, "Drawn pixel in the row's sign-off"). On the schematic the
+fast corner misses the limit, because the handshake leaks 4.2 nA there (pixel_dark bench).
 
 Beside the rows, the directed overlap case (overlap bench) has pixel 1 fire inside pixel 0's
 acknowledge; at typical, slow and fast both complete their handshakes, and pixel 1 requests 0.38,
@@ -65,22 +83,22 @@ events at 1 nA from join_g 120 mV below vdd to the output's fall: the longest ta
 over six samples at slow. The dark current at slow and fast is recorded in brackets, as
 the specification holds that row at typical.
 
-The energy is what the pixel draws from its own supplies over one cycle at a reset level of
-0.166 vdd. At fast and 70 C the mirror and the handshake's gates draw about 80 fC an event against
-57 fC at typical, and the row stays pending there. The dark current splits into 11.9 uA of
-buffer, 5.0 uA of string and 2.3 uA of the pixel column, most of it the pixels' bias branches in
-row_handshake (dark bench, typical); at slow 8.6, 4.1 and 1.6 uA (14.2 uA), at fast 16.1, 6.1 and
-3.2 uA (25.4 uA). In the eight-pixel reset case the first pixel to fire takes
-the acknowledge and the others wait for the next one, as the handshake rule requires; the reset
-bench counts them as unsettled_all (7 at slow) and records the bump of vreset over that
-acknowledge. The bump of all eight nodes reset at once by the global reset is not measured.
+The dark current splits into 11.9 uA of buffer, 5.0 uA of string and 2.3 uA of the pixel column,
+most of it the pixels' bias branches in row_handshake (dark bench, typical, extracted); at slow
+8.6, 4.1 and 1.6 uA (14.2 uA), at fast 16.1, 6.1 and 3.2 uA (25.4 uA). In the eight-pixel reset
+case the first pixel to fire takes the acknowledge and the others wait for the next one, as the
+handshake rule requires; the reset bench counts them as unsettled_all (7 at slow) and records the
+bump of vreset over that acknowledge. The bump of all eight nodes reset at once by the global reset
+is not measured.
 
-The drawn pixel (layout/pixel.tcl, 20 um pitch, abutted as eight by layout/pixel_row.tcl) passes
-DRC and LVS in `signoff run signoff/pixel.toml`, which also runs the rise bench on its extracted
+The drawn pixel (layout/pixel.tcl, 20 um pitch, abutted as eight by layout/pixel_row.tcl) passes DRC
+and LVS in `signoff run signoff/pixel.toml`, which also runs the rise bench on its extracted
 netlist, and catches a planted layout slip (a mirror dummy's gate drawn on the mirror's gate line,
 tests/faults) by LVS. Its generator input carries about 17 fF of wiring (extracted, slow), three
-times the load of its devices, so the extracted rise misses the limit at slow. doc/pixel_layout.png
-and doc/pixel_row_layout.png are drawn from the GDS by `$PYTHON_EXE tools/plot_layout.py`.
+times the load of its devices, so the extracted rise misses the limit at slow. The row's sign-off
+simulates the same extraction, through the pixel's cell entry in signoff/oder.toml.
+doc/pixel_layout.png and doc/pixel_row_layout.png are drawn from the GDS by `$PYTHON_EXE
+tools/plot_layout.py`.
 
 ![pixel layout](doc/pixel_layout.png)
 
