@@ -553,12 +553,12 @@ time unless said.
   row, about 23,000 of the 40,000 points of the trim run at typical, because ngspice steps down at
   each of its edges. The strobe now runs at 3.3 MHz, so a code or flag reaches the row at most
   150 ns late, well inside the 4 us interval before the new level is used. The trim run at typical
-  went from 555 to about 300 s, and took 378 s at slow (code 27, 4.07 us) and 388 s at fast (code
-  2, 4.06 us).
+  went from 555 to 381 s with the same code and 3.99 us. In CI it took 369, 354 and 379 s at
+  typical, slow and fast.
 - The function bench turned each pixel's light off at a time estimated from its photocurrent, and
   at typical the pixels made 27 requests where the figure needs 16. A latch pair per pixel
   (event_limit in the row fixture) now draws the light back out after the second request. The
-  function run at typical went from 545 to 263 s, and took 318 s at slow.
+  function run at typical went from 545 to 310 s in CI, and took 346 and 386 s at slow and fast.
 
 Two solver changes were tried and left out. trtol 10 (with xtrtol 10) cut the energy bench's
 points an event by 11% (1,138 to 1,013 at typical) with the energy and rise within 1% of the
@@ -570,7 +570,10 @@ points but moved the rise at slow by 7%. KLU in place of ngspice's Sparse 1.3 to
 less time on the row's power-up alone but three times as long over a mismatch sample (1,035
 against 346 s for two samples).
 
-Each event still costs about 1,100 time points on one pixel and in the mismatch bench (energy
+The whole of .ci/run on a clean clone then took 29 minutes on 8 cores and 177 CPU-minutes: 115
+in the forty mismatch samples (172 s each), 18 in the trim runs, 17 in the function runs, 11 in
+the energy runs of both configurations, 5 in the reset runs and the rest in the short benches, the
+faults, the build and the tests. Each event still costs about 1,100 time points on one pixel and in the mismatch bench (energy
 bench's points_per_event 1,134 at typical; 11,400 to 11,800 points a mismatch sample, of which
 about 1,800 fall in the supply ramp, where the eight handshakes' latches resolve one by one),
 against the plan's 600. The remaining cost sits in the pixel's own edges, so it goes with the
@@ -609,12 +612,13 @@ idle pixel after its global reset at fast and 70 C and reads 5.02 nA on the sche
 it in the handshake and 0.79 nA in the generator, about 17 fC over a 4.0 us interval. The plan
 holds a pixel to 1 nA there, and the bench carries that as a stretch row.
 
-Drawn pixel in the row's sign-off
----------------------------------
+Drawn pixel in the row's sign-off, first runs
+---------------------------------------------
 
-signoff/oder.toml now names the drawn pixel as a cell with its layout, so every deck that
-instantiates pixel simulates its extraction, and the estimated wire loads in pixel_core are gone.
-LVS still matches (`signoff run signoff/pixel.toml --only lvs`). The extracted nets carry about
+With the drawn pixel named as a cell with its layout in signoff/oder.toml, every deck that
+instantiates pixel simulates its extraction. The runs below were made that way, outside CI, on the
+circuit before the generator's feedback moved into the disconnect's middle. The estimated wire
+loads in pixel_core are gone, because the drawn pixel carries its own. LVS still matches (`signoff run signoff/pixel.toml --only lvs`). The extracted nets carry about
 228 fF of wiring in all (`signoff extract`), among them the generator input 17.0 fF, rst 16.5 fF,
 done 14.2 fF, rst_b 13.6 fF, join_g 11.8 fF, clr_b 10.3 fF, e 10.2 fF, clr 10.1 fF and fire_b
 8.6 fF, against the plan's 6 fF on all the nets that swing each event. The row's benches on the
@@ -650,3 +654,55 @@ extraction:
 
 The cause of each miss but the overlap bench's is the drawing's wiring, and the fix is a compact
 drawing with short nets, which is layout work. The DAC is not re-centred for the extraction yet.
+What the feedback change did to these runs, and why the row's configuration stays on the schematic
+for now, is in "The drawn pixel in the row's sign-off, tried".
+
+Join element against the row line, tried
+-----------------------------------------
+
+The race at the acknowledge's edge needs the join to be decided once. A mutual exclusion element
+was built in place of the request latch: claim rises when the generator fires, taken rises once
+row_req_n falls below a threshold above half vdd and stays high while row_ack is high, each pulls
+the other low, and a filter device gives the grant only once claim leads taken by a threshold. The
+grant drives col_req_n and row_req_n directly and is the only way into the reset latch, and the
+timer's done clears it. The bench's arbiter stand-in got two sg13g2_dlygate4sd3 cells ahead of its
+inverters, so that row_ack rises 1.51 ns after row_req_n falls at slow (1.00 ns at typical, 0.78 ns
+at fast), just above the element's path of 0.83 ns plus 0.7 ns for its wait near the edge. A join
+bench (two pixels fired by current steps, a bisection to the delta where the second stops joining,
+then ten runs at 10 ps steps) found no late handshake at any corner, with the joining pixel's
+col_req_n leading row_ack by 0.467, 0.048 and 0.461 ns at typical, slow and fast, and four mismatch
+samples at slow all completed their handshakes (schematic, runs outside the sign-off). The element
+was drawn in a band of its own, 5.5 um high, with DRC and LVS clean.
+
+It is not in the pixel. Five of its nodes swing each event where the latch had two, so the
+handshake draws 33.2, 29.6 and 50.6 fC an event at typical, slow and fast against 25.2, 23.7 and
+36.8 fC, and the event comes to 87.5 fJ at typical against the 80 fJ that the row met before
+(energy bench, schematic, at the bench's old fixed level). Every pixel's element also switches on
+every other pixel's request, and a mismatch sample took about twice the CPU time (1,345 s for four
+samples at slow, one run at a time), which would put the forty samples alone above the CI budget.
+Idle at fast and 70 C the handshake draws 6.4 nA against 4.2 nA, because each idle node of the
+element sits behind a single off device. A first version that sensed row_req_n through a skewed
+inverter drew 46.2 fC in the handshake at typical, most of it while the line rose through its
+pull-up. With the two tries of "Race at the acknowledge's edge, two-pixel runs" this is the third
+recorded attempt at the race. The element has to come back with the handshake's energy and
+leakage budget (14 fC, 1 nA a pixel), with stacked idle paths and fewer swinging nodes.
+
+The drawn pixel in the row's sign-off, tried
+--------------------------------------------
+
+With a layout key for pixel in the row's configuration every deck's pixel is the extraction. On
+the drawing as it stands (about 228 fF of wiring on the pixel's nets, 17 fF on the generator input)
+the row fails at slow before the generator's feedback moved into the disconnect's middle: the
+generator at 20 nA switched with its node at 1.135 V against 0.844 V on the schematic (rise bench,
+slow, photo=20n), the function bench had 0 of 8 pixels, the reset bench no acknowledge and the trim
+no result. After that change the same rise run switches at 0.614 V and the function bench at slow
+has 7 of 8 (the 2.5 nA pixel's second handshake ends after 80% of the 30 us run). The trim at slow
+still runs out of range: it keeps every bit and reaches code 31 with intervals of 4.71 us at code
+30 and 4.52 us at code 31, about 3.5 codes short of 4.0 us, while typical and fast land on codes 23
+and 13 (trim bench on the extraction; typical and fast before the feedback change). The row benches
+also cost more on the extraction (a mismatch sample about 40% more, the trim run at typical 679
+against 456 s). So the row's configuration stays on the schematic until the pixel is drawn again
+for short nets, which brings the node back near the schematic's and the DAC's range with it. The
+rows that the specification marks extracted are judged on the drawn pixel in its own configuration
+(signoff/pixel.toml): rise at every corner, energy at every corner at the reset level for 4.0 us,
+and reset settling at slow in the row with eight extracted pixels.

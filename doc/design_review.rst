@@ -258,3 +258,90 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
      - minor
      - The model is to carry the logarithmic term.
      - Open: the model is not built yet.
+
+Findings on the drawn pixel
+---------------------------
+
+The repaired pixel and its drawing were reviewed on their own runs (H1 to H5), and the revised
+plan once more (W1 to W5). Figures are from the CI run named in the README unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The energy bench's fixed reset level of 0.166 vdd gives 1.76 us at fast and hides the
+       pixel's leakage over a 4.0 us interval (105 against 120 fJ).
+     - serious
+     - The energy bench finds the reset level that gives 4.0 us at 5 nA at its corner and
+       1.32 V, and prints it and the interval beside the energy.
+     - energy bench: 75.2, 63.8 and 117.8 fJ on the schematic at 0.162, 0.271 and 0.036 V, each
+       cycle within 0.1% of 4.0 us. The row stays pending at fast.
+   * - H2
+     - The drawn pixel draws 369 to 431 fJ an event, its interval and switching point move, and
+       the row's sign-off never sees it.
+     - blocking
+     - The rows that the specification marks extracted run on the drawn pixel. A compact drawing
+       with short nets is still to come.
+     - signoff/pixel.toml: rise 4.66, 6.29 and 4.34 ns, energy 373, 345 and 443 fJ, reset settling
+       8.09 ns at slow, all extracted. Open: the row's configuration still simulates the schematic,
+       because on the extraction the trim at slow runs past code 31 (design notes, "The drawn
+       pixel in the row's sign-off, tried").
+   * - H3
+     - The generator stalls at 1 nA and slow when join_g stops half-way, so mismatch turns into
+       interval spread (6.54% over forty samples).
+     - serious
+     - The feedback switch feeds the middle of the capacitor disconnect, so the mirror keeps
+       lifting the input once the disconnect opens.
+     - stall bench at slow, six samples: the longest event 30 to 85 ns, against 0.83 to 3.17 us
+       before (run outside CI); mismatch bench: 1.89% over forty samples at code 21.
+   * - H4
+     - Two pixels that fire about 1 ns apart at the acknowledge's edge break the four-phase
+       handshake.
+     - blocking
+     - A mutual exclusion element against row_req_n, with t_ra of 1.5 ns in the arbiter
+       stand-in, was built and fixed the race in a join bench at every corner, but cost 8 to
+       14 fC an event and twice the CPU time of a mismatch sample, so it is not in.
+     - Open. Mismatch bench at slow: 40 of 40 samples complete. handshake_race in
+       signoff/pending, with the three recorded attempts in the design notes.
+   * - H5
+     - The row's sign-off costs about 316 CPU-minutes, and CI may run on two cores.
+     - blocking
+     - xtrtol=7 in the decks with XSPICE elements, a 3.3 MHz strobe for the cosimulation's
+       outputs, and pixels that go dark after the events that the function bench needs.
+     - .ci/run on a clean clone: 177 CPU-minutes, 29 minutes on 8 cores. A mismatch sample still
+       takes 2.9 CPU-minutes against 2.5 (event_cost in signoff/pending).
+   * - W1
+     - The generator's budget was smaller than the sum of its own nodes.
+     - blocking
+     - The mirror's diode node about 15 fF and the output's load about 2 fF.
+     - Open: the generator draws 31.1, 26.6 and 44.4 fC on the schematic (energy bench).
+   * - W2
+     - At fast and 70 C the pixel leaks about 5 nA, against 1 nA.
+     - blocking
+     - Stacked or long off devices in every idle path of the handshake and the timer.
+     - Open: pixel_dark bench at fast, 5.02 nA (4.23 nA in the handshake), a stretch row.
+   * - W3
+     - A finisher that turns on before the disconnect opens cannot hold.
+     - serious
+     - The mirror feeds the input side of the disconnect, and the finisher only completes the
+       swing.
+     - stall bench, as H3.
+   * - W4
+     - A join element that arbitrates against row_ack cannot put col_req_n ahead of row_ack at
+       the ports.
+     - serious
+     - Arbitrate against row_req_n sensed at a high threshold, and state t_ra for the arbiter.
+     - Open, with H4.
+   * - W5
+     - A join bench that sweeps the window in 10 ps steps cannot run in CI.
+     - serious
+     - A bisection to the edge, then ten runs at 10 ps steps, in one deck.
+     - Open, with H4. The bench built with the element took 169 to 210 CPU-seconds a corner
+       (run outside CI).
