@@ -573,7 +573,9 @@ against 346 s for two samples).
 The whole of .ci/run on a clean clone then took 29 minutes on 8 cores and 177 CPU-minutes: 115
 in the forty mismatch samples (172 s each), 18 in the trim runs, 17 in the function runs, 11 in
 the energy runs of both configurations, 5 in the reset runs and the rest in the short benches, the
-faults, the build and the tests. Each event still costs about 1,100 time points on one pixel and in the mismatch bench (energy
+faults, the build and the tests. A second run of the same circuit and benches took 187
+CPU-minutes, with 188 s a mismatch sample, so runs on a loaded machine keep about 13 CPU-minutes
+of the budget in hand. Each event still costs about 1,100 time points on one pixel and in the mismatch bench (energy
 bench's points_per_event 1,134 at typical; 11,400 to 11,800 points a mismatch sample, of which
 about 1,800 fall in the supply ramp, where the eight handshakes' latches resolve one by one),
 against the plan's 600. The remaining cost sits in the pixel's own edges, so it goes with the

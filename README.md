@@ -119,10 +119,11 @@ needs -0.020 V, below code 0 (signoff/pending). The buffer's phase margin at cod
 77.8 to 82.6 degrees over all seven corners. The node's whole leakage with the reset switch off is
 20.8 pA at typical and 44.1 pA at fast (leakage bench).
 
-The CI run took 29 minutes on 8 cores and 177 CPU-minutes, inside the budget of 200. Its runs took,
-in CPU-minutes a run: a mismatch sample 2.9, a trim run 5.9 to 6.3, a function run 5.2 to 6.4, an
-energy run 1.4 to 2.4, the reset run 2.5 (schematic) and 2.3 (extracted), and the rest under one
-(design notes, "Cost of the row's sign-off").
+The CI run took 29 minutes on 8 cores and 187 CPU-minutes, inside the budget of 200 (an earlier
+clean-clone run of the same circuit and benches took 177). Its runs took, in CPU-minutes a run: a
+mismatch sample 3.1 (2.9 in the earlier run), a trim run 6.0 to 7.4, a function run 5.2 to 5.3,
+an energy run 1.4 to 2.4, the reset run 2.5 (schematic) and 2.0 (extracted), and the rest under
+one (design notes, "Cost of the row's sign-off").
 
 ## Set-up and use
 
