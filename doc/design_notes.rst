@@ -708,3 +708,16 @@ for short nets, which brings the node back near the schematic's and the DAC's ra
 rows that the specification marks extracted are judged on the drawn pixel in its own configuration
 (signoff/pixel.toml): rise at every corner, energy at every corner at the reset level for 4.0 us,
 and reset settling at slow in the row with eight extracted pixels.
+
+Dark pixels fire again at fast
+------------------------------
+
+Once the function bench draws each pixel's light back out after its second request, the pixels
+should stay quiet. At fast and 70 C seven of the eight fired a third time in the dark, 21.4 to
+24.6 us after their second request (function bench in CI, code 18, reset level about 0.22 V). At
+typical and slow none did. The pixel dark bench at fast shows the idle node rising by 1.2 mV/us
+from 0.036 V, and the mirror's feedback grows as the node rises, so from 0.22 V the node reaches
+the switching point in about 23 us. That is a dark rate near that of 1 nA of light, far above the
+self-fire after milliseconds that the plan's review expected. The share of the node's leakage and
+of the feedback is not separated yet. The function row is not affected, because its figure takes
+each pixel's first two handshakes.
