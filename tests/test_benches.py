@@ -53,20 +53,6 @@ def test_energy_finds_the_level_of_a_four_microsecond_interval(tmp_path):
     assert figures["points_per_event"] > 10
 
 
-def test_energy_fails_when_the_pixel_never_fires(tmp_path):
-    status, output, figures = run_bench(tmp_path, "energy", threshold=2.0)
-    assert status != 0
-    assert "error: part 1" in output
-    assert "energy_fj" not in figures
-
-
-def test_energy_fails_when_a_supply_draws_nothing(tmp_path):
-    status, output, figures = run_bench(tmp_path, "energy", handshake_current=0)
-    assert status != 0
-    assert "error: the core's generator, handshake or photodiode charge not found" in output
-    assert "handshake_charge_fc" not in figures
-
-
 # Pixel dark bench
 
 def test_pixel_dark_currents_and_node_drift(tmp_path):
@@ -82,14 +68,22 @@ def test_pixel_dark_currents_and_node_drift(tmp_path):
     assert figures["node_drift_mv_per_us"] == pytest.approx(1.0, rel=0.02)
 
 
-def test_pixel_dark_fails_when_a_pixel_fires(tmp_path):
-    status, output, figures = run_bench(tmp_path, "pixel_dark", threshold=0.1, node_leak="1n")
-    assert status != 0
-    assert "error: a pixel fired" in output
-    assert "pixel_idd_na" not in figures
+# A run that cannot measure must fail and print no figure
+FAILURES = [
+    ("energy", {"threshold": 2.0}, "error: part 1", "energy_fj"),
+    ("energy", {"handshake_current": 0},
+     "error: the core's generator, handshake or photodiode charge not found", "handshake_charge_fc"),
+    ("pixel_dark", {"threshold": 0.1, "node_leak": "1n"}, "error: a pixel fired", "pixel_idd_na"),
+    ("pixel_dark", {"generator_current": 0}, "error: a supply current or the node was not found",
+     "pixel_idd_na"),
+]
 
 
-def test_pixel_dark_fails_when_a_supply_draws_nothing(tmp_path):
-    status, output, figures = run_bench(tmp_path, "pixel_dark", generator_current=0)
+@pytest.mark.parametrize("bench, params, message, figure", FAILURES,
+                         ids=["energy_never_fires", "energy_supply_draws_nothing", "pixel_dark_fires",
+                              "pixel_dark_supply_draws_nothing"])
+def test_bench_fails(tmp_path, bench, params, message, figure):
+    status, output, figures = run_bench(tmp_path, bench, **params)
     assert status != 0
-    assert "error: a supply current or the node was not found" in output
+    assert message in output
+    assert figure not in figures
