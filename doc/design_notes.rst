@@ -242,7 +242,34 @@ the same way. With the integration capacitor drawn as the kit's core capacitance
 55 mOhm series resistor of the kit's cap_cmim subcircuit, chgtol 1e-16 runs at typical at 617
 points an event (one run, not repeated at the other corners), which points at that resistor,
 18 S against device conductances of micro-siemens; the product keeps the kit's cap_cmim, and the
-decks keep chgtol 1e-18.
+decks kept chgtol 1e-18 at first.
+
+Once the stall was repaired (feedback into the disconnect's middle), chgtol 1e-17 ran every bench
+of both configurations at every corner they use, and the decks now carry it. The runs below were
+made with `signoff sim` on copies of the two configurations that differ only in chgtol, one run
+folder each, against the figures of the last CI run at 1e-18:
+
+- Energy bench, schematic: 916, 958 and 852 time points an event at typical, slow and fast,
+  against 1,160, 1,204 and 1,080, and 74.1, 64.3 and 118.1 fJ against 75.2, 63.8 and 117.8 fJ.
+  As references, reltol 1e-5 (chgtol 1e-18) gives 73.8 and 64.4 fJ at typical and slow, reltol
+  1e-6 with chgtol 1e-16 gives 72.2 and 64.6 fJ, and reltol 1e-6 with ngspice's default chgtol
+  117.2 fJ at fast (the same options stop with "timestep too small" at typical and slow). So the
+  new figures are within 0.5% of reltol 1e-5 at typical and slow, within 0.8% of reltol 1e-6 at
+  fast, and 2.7% above reltol 1e-6 at typical, where 1e-18 was 4.2% above.
+- Rise, schematic: 0.852, 0.989 and 0.877 ns, against 0.847 and 0.984 ns at reltol 1e-5 (typical
+  and slow; reltol 1e-5 stops at fast).
+- Trim: codes 12, 21 and 2 with 3.99, 4.04 and 4.05 us, as before, in 253 to 258 s against 354 to
+  379 s in CI. Function: 8 of 8 at every corner in 196 to 249 s, against 310 to 386 s in CI. The
+  new runs shared the machine with five others, the CI runs with seven.
+- Mismatch at slow, two samples: spread 0.96%, both complete.
+- Extracted pixel (pixel configuration): energy 371.3, 346.3 and 442.1 fJ, rise 4.67, 6.31 and
+  4.34 ns, reset settling 8.08 ns, against 373.0, 345.0, 442.7 fJ, 4.66, 6.29, 4.34 ns and 8.09 ns.
+- Reset settling 5.13 ns (schematic, slow), overlap's request delay 0.377, 0.683 and 0.258 ns,
+  stall 30 to 85 ns over six samples, dark current 19.2 uA and the idle pixel 5.02 nA, each as
+  before.
+
+chgtol 1e-16 still stops with "timestep too small" at the node at every corner. The crossings of
+`make crossings` keep chgtol 1e-18, and their recorded figures were made with it.
 
 Clock inside the cosimulation, outputs on a strobe
 --------------------------------------------------
