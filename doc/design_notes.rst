@@ -244,8 +244,9 @@ points an event (one run, not repeated at the other corners), which points at th
 18 S against device conductances of micro-siemens; the product keeps the kit's cap_cmim, and the
 decks kept chgtol 1e-18 at first.
 
-Once the stall was repaired (feedback into the disconnect's middle), chgtol 1e-17 ran every bench
-of both configurations at every corner they use, and the decks now carry it. The runs below were
+Once the stall was repaired (feedback into the disconnect's middle), chgtol 1e-17 was tried again.
+In single runs it gave the same figures as 1e-18 on every bench of both configurations at every
+corner they use, with about a fifth fewer time points. The runs below were
 made with `signoff sim` on copies of the two configurations that differ only in chgtol, one run
 folder each, against the figures of the last CI run at 1e-18:
 
@@ -268,8 +269,15 @@ folder each, against the figures of the last CI run at 1e-18:
   stall 30 to 85 ns over six samples, dark current 19.2 uA and the idle pixel 5.02 nA, each as
   before.
 
-chgtol 1e-16 still stops with "timestep too small" at the node at every corner. The crossings of
-`make crossings` keep chgtol 1e-18, and their recorded figures were made with it.
+chgtol 1e-16 still stops with "timestep too small" at the node at every corner.
+
+A clean-clone CI run at chgtol 1e-17 then took 142 CPU-minutes against 177 and 187 at 1e-18, but
+3 of the 40 mismatch samples at slow (samples 6, 36 and 39) stopped with "timestep too small" at
+28.5 to 29.4 us, with the step at 6.25e-20 s and no cause recorded. No pixel had requested yet in
+those samples, so the runs stopped while the first generators ran away, where the looser chgtol
+had stopped before. The same forty samples ran to the end at 1e-18 in two CI runs. A setting that
+drops a sample now and then is no saving, so the decks keep chgtol 1e-18, and the time step at
+the runaway stays an open cause of the cost of an event.
 
 Clock inside the cosimulation, outputs on a strobe
 --------------------------------------------------

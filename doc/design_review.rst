@@ -206,7 +206,7 @@ revision was reviewed once more (V1 to V5). Each finding, its fix and the run th
      - Nodes pushed past a rail were mended (the reset switch's middle node is held at vreset
        while off), and the feedback no longer enters the input, where the disconnect switch
        carried a current that reversed (design notes). The solver options are chosen on the
-       one-pixel bench: gear, reltol 1e-4, abstol 1e-15, chgtol 1e-17.
+       one-pixel bench: gear, reltol 1e-4, abstol 1e-15, chgtol 1e-18.
      - energy bench, points_per_event; the 200-point aim is not met (signoff/pending)
    * - L4
      - The function and trim runs stopped at their 30-minute limits in every CI run.
