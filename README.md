@@ -57,7 +57,8 @@ the specification's. Rows that are not met stay in signoff/pending.
 | interval spread at 1 nA, 40 samples | 3% max, slow | | 1.89%, code 21 | | mismatch | met |
 | mismatch yield, 40 samples | 39 of 40, slow | | 40 of 40 | | mismatch | met |
 | dark supply current | 40 uA max, typical | 19.2 uA | | | dark | met |
-| idle pixel at fast and 70 C (stretch) | (1 nA) | | | 5.02 nA | pixel_dark | pending |
+| idle pixel at fast and 70 C, extracted (stretch) | (1 nA) | | | 4.95 nA | pixel_dark, pixel | pending |
+| idle pixel at fast and 70 C, schematic | (1 nA) | | | 5.02 nA | pixel_dark | recorded |
 | buffer phase margin, codes 0 and 31 | 60 deg min | 80.7 deg | 79.2 deg | 81.1 deg | buffer_loop | met |
 | row function, pixels ok | 8, typical | 8 | | | function | met |
 | row function at every corner | 8 | 8 | 8 | 8 | function | met |
