@@ -724,6 +724,9 @@ pull-up. With the two tries of "Race at the acknowledge's edge, two-pixel runs" 
 recorded attempt at the race. The element has to come back with the handshake's energy and
 leakage budget (14 fC, 1 nA a pixel), with stacked idle paths and fewer swinging nodes.
 
+A fourth attempt, a latch whose set is cut by row_req_n at a gate, is in "Join element with a set
+cut by the row line, tried".
+
 The drawn pixel in the row's sign-off, tried
 --------------------------------------------
 
@@ -756,3 +759,82 @@ the switching point in about 23 us. That is a dark rate near that of 1 nA of lig
 self-fire after milliseconds that the plan's review expected. The share of the node's leakage and
 of the feedback is not separated yet. The function row is not affected, because its figure takes
 each pixel's first two handshakes.
+
+Join element with a set cut by the row line, tried
+--------------------------------------------------
+
+The request latch is set by the generator's output while ack is low, and nothing tells it that
+another pixel has already taken the row line. This attempt decides the join once, against
+row_req_n, with a latch and a filter on its grant, and keeps every node of an idle pixel still when
+another pixel requests:
+
+- f is high when the generator has fired and ack is low (a NOR of fire_b and ack).
+- The set pulls e_b down through two NMOS in series, gated by f and by row_req_n. row_req_n
+  reaches the element only at that gate and at one PMOS gate, so another pixel's request moves only
+  the line's gate load, and the set stops as the line falls.
+- e and e_b form the latch. e_b is held high through the PMOS on e and either a PMOS gated by f or
+  one gated by row_req_n. While the set runs both are off, so the set fights nothing. Once the line
+  has cut the set, the row_req_n PMOS conducts and a half-set latch can fall back as well as go on.
+- A filter (a PMOS from e gated by e_b, and an NMOS on e_b) gives the grant g only once e leads e_b
+  by a PMOS threshold. g alone drives col_req_n, row_req_n and the reset latch, and done clears e.
+
+The added devices of pixel_handshake, as netlisted (the rest of the cell as before, with g in
+place of e at the drivers and the reset latch, M8's source on vss and M2's drain on f):
+
+.. code-block:: spice
+
+   XM4  p   e       vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+   XM9  g   e_b     e   vdd sg13_lv_pmos w=0.15u l=0.13u
+   XM32 g   e_b     vss vss sg13_lv_nmos w=0.15u l=0.13u
+   XM33 e_b f       sx  vss sg13_lv_nmos w=0.15u l=0.13u
+   XM34 sx  req_n   vss vss sg13_lv_nmos w=0.15u l=0.13u
+   XM35 f   fire_b  vss vss sg13_lv_nmos w=0.15u l=0.13u
+   XM36 f   ack     vss vss sg13_lv_nmos w=0.15u l=0.13u
+   XM37 e_b f       p   vdd sg13_lv_pmos w=0.15u l=0.13u
+   XM38 e_b req_n   p   vdd sg13_lv_pmos w=0.15u l=0.13u
+
+The row's interface then has one timing rule: row_ack may rise no sooner than t_ra = 1.25 ns after
+row_req_n falls. At slow the latch leaves its metastable point with a time constant of about
+150 ps. The arbiter stand-in became two sg13g2_dlygate4sd3_1 and an sg13g2_inv_4, 1.254, 0.877 and
+0.702 ns at slow, typical and fast. With one delay cell (0.77 ns at slow) the join bench passed too,
+but two-pixel runs closer to the edge than its 10 ps steps found late joins within 0.5 ps of it.
+With two cells they came within about 40 fs of the edge.
+
+A join bench (two pixels fired by 3 uA current steps, the second delta after the first, a bisection
+from 0 to 0.64 ns down to 40 ps, then ten runs at 10 ps steps) found no late handshake in 14 runs
+at typical, slow and fast, with the joining pixel's col_req_n 0.676, 0.882 and 0.497 ns ahead of
+row_ack, in 157, 180 and 142 CPU-seconds. On the circuit as it is, the same bench at typical found
+10 late handshakes in 16 runs, with col_req_n up to 0.68 ns after row_ack. The element was drawn
+in a band of its own (pixel 30.8 um tall instead of 25.0 um), DRC and LVS clean with the layout
+fault still caught. All of these are schematic runs with `signoff sim` outside CI, except the
+drawing's checks.
+
+Its cost, schematic, before and after, from the same runs:
+
+======================================  ====================  ====================  ====================
+figure                                  typical               slow                  fast
+======================================  ====================  ====================  ====================
+energy per event                        75.2 / 79.1 fJ        63.8 / 68.5 fJ        117.8 / 126.8 fJ
+handshake charge                        25.1 / 28.7 fC        22.2 / 25.4 fC        44.7 / 51.5 fC
+time points an event (energy bench)     1,160 / 1,252         1,204 / 1,300         1,080 / 1,167
+======================================  ====================  ====================  ====================
+
+- The first two mismatch samples at slow took 15,424 and 15,471 time points on the circuit as it
+  is, against 18,679 and 20,445 with the element and its stand-in. With the element and the old
+  stand-in they took 15,963 and 17,348, and with the old circuit and the new stand-in 18,517 and
+  17,341, so the delay cells cost about as much as the element. Run side by side on the two
+  circuits (with a 0.1 us supply ramp, which saved only 300 to 500 points a sample), the samples
+  took 161 and 149 CPU-seconds against 208 and 234, 42% more.
+- The function bench at typical took 24,784 points and 419 s against 18,758 and 248 s.
+- An idle pixel at fast and 70 C drew 5.33 nA against 5.02 nA (the series set device is a new idle
+  path behind one off device), and the extracted energy at typical rose from 373.0 to 406.4 fJ and
+  the extracted rise at slow from 6.29 to 6.69 ns.
+
+Scaled from the last CI runs at 177 and 187 CPU-minutes, the mismatch samples alone would grow by
+about 48 CPU-minutes, the function runs by about 12 and the trim runs by about 8 if they grow as
+the mismatch samples do, and the join bench would add 8, so the whole run would take about 250 to
+260 CPU-minutes against the 200 that CI may use. The element is
+therefore not in the pixel. It fits once an event costs about a fifth fewer time points, which is
+the aim of the handshake's redesign for its 14 fC: fewer swinging nodes and no slow edges, and a
+stand-in whose delay costs fewer points than the kit's delay cells (chains of four
+sg13g2_dlygate4sd1_1 or eight sg13g2_buf_1 cost more for less delay).

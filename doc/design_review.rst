@@ -309,7 +309,9 @@ otherwise.
        stand-in, was built and fixed the race in a join bench at every corner, but cost 8 to
        14 fC an event and twice the CPU time of a mismatch sample, so it is not in.
      - Open. Mismatch bench at slow: 40 of 40 samples complete. handshake_race in
-       signoff/pending, with the three recorded attempts in the design notes.
+       signoff/pending, with four recorded attempts in the design notes. The fourth, a latch
+       whose set is cut by row_req_n at a gate, passed a join bench at every corner (t_ra
+       1.25 ns), but a mismatch sample took 42% more CPU time, which CI cannot take yet.
    * - H5
      - The row's sign-off costs about 316 CPU-minutes, and CI may run on two cores.
      - blocking
@@ -344,5 +346,5 @@ otherwise.
      - A join bench that sweeps the window in 10 ps steps cannot run in CI.
      - serious
      - A bisection to the edge, then ten runs at 10 ps steps, in one deck.
-     - Open, with H4. The bench built with the element took 169 to 210 CPU-seconds a corner
-       (run outside CI).
+     - Open, with H4. The bench built with the first element took 169 to 210 CPU-seconds a
+       corner, and with the fourth attempt 142 to 180 (runs outside CI).
