@@ -279,6 +279,27 @@ had stopped before. The same forty samples ran to the end at 1e-18 in two CI run
 drops a sample now and then is no saving, so the decks keep chgtol 1e-18, and the time step at
 the runaway stays an open cause of the cost of an event.
 
+Where the points of one event go, by the edges that fall in them (one pixel at 5 nA with the
+pixel fixture's row handshake and stand-in, reset level 0.166 vdd, typical, schematic, a probe
+deck run with `signoff sim` outside the sign-off; 1,150 points an event, the same in each of three
+events):
+
+===========================  =======  ===========================================================
+time from req_n's fall       points   edges
+===========================  =======  ===========================================================
+-2 to 0 ns                   198      fire_b, the request latch (e, e_b), col_req_n and req_n
+0 to 2 ns                    380      row_ack and ack, rst and rst_b, the clear pulse (clr, clr_b),
+                                      join_g and fire_b's return, about 260 of them in 0.5 ns
+2 to 10 ns                   18
+10 to 30 ns                  472      the timer's end (done, yb, e and e_b cleared) at 17 ns, then
+                                      row_ack's and ack's fall, rst and rst_b, t and done at 21.5 ns
+the rest of the interval     about 100
+===========================  =======  ===========================================================
+
+Each full-swing edge takes some 30 to 60 points at these options, and the edges of an event come
+one after another, so the count follows the number of nodes that swing. The row benches add the
+same for every pixel, since pixels rarely fire together.
+
 Clock inside the cosimulation, outputs on a strobe
 --------------------------------------------------
 
