@@ -94,7 +94,10 @@ some generators wait 0.7 to 3.2 us at 1 nA and 1.08 V after their node had passe
 point (design notes, "Stalled events at 1 nA and slow" and "Feedback into the disconnect's
 middle"). Before that change forty samples spread by 6.54%. A race at the acknowledge's edge
 remains in the handshake (signoff/pending, handshake_race). No sample failed on it in this run, but
-a mismatch sample failed on it once with other solver settings.
+a mismatch sample failed on it once with other solver settings. A join element whose set is cut by
+row_req_n closed the race in a join bench at every corner, but a mismatch sample took 42% more CPU
+time with it, more than CI can take, so it waits for cheaper events (design notes, "Join element
+with a set cut by the row line, tried").
 
 The drawn pixel (layout/pixel.tcl, 20 um pitch, abutted as eight by layout/pixel_row.tcl) passes DRC
 and LVS in `signoff run signoff/pixel.toml` and catches a planted layout slip (a mirror dummy's gate
@@ -120,11 +123,12 @@ needs -0.020 V, below code 0 (signoff/pending). The buffer's phase margin at cod
 77.8 to 82.6 degrees over all seven corners. The node's whole leakage with the reset switch off is
 20.8 pA at typical and 44.1 pA at fast (leakage bench).
 
-The CI run took 29 minutes on 8 cores and 187 CPU-minutes, inside the budget of 200 (an earlier
-clean-clone run of the same circuit and benches took 177). Its runs took, in CPU-minutes a run: a
-mismatch sample 3.1 (2.9 in the earlier run), a trim run 6.0 to 7.4, a function run 5.2 to 5.3,
-an energy run 1.4 to 2.4, the reset run 2.5 (schematic) and 2.0 (extracted), and the rest under
-one (design notes, "Cost of the row's sign-off").
+The CI run took 26 minutes on 8 cores and 159 CPU-minutes, inside the budget of 200 (earlier
+clean-clone runs of the same circuit and benches took 177 and 187 on a more loaded machine). Its
+runs took, in CPU-minutes a run: a mismatch sample 2.7, a trim run 5.2 to 5.6, a function run 3.9
+to 4.9, an energy run 1.2 to 1.9, the reset run 2.2 (schematic) and 1.6 (extracted), and the rest
+under one. An event still costs about 1,100 to 1,200 time points on one pixel, against the plan's
+600 (design notes, "Cost of the row's sign-off" and "Solver options and the cost of an event").
 
 ## Set-up and use
 
@@ -144,7 +148,7 @@ On a fresh machine, from the project root:
 Other targets: `make netlists`, `make logic`, `make layout` (the pixel and its row of eight as GDS,
 and the netlist that LVS compares), `make sim BENCH=reset CORNER=slow`, `make crossings`, and `make
 signoff`, which runs `signoff run signoff/oder.toml` over every corner (about 25 minutes on 8 cores
-and 170 CPU-minutes, two thirds of it in the forty mismatch samples); `signoff run
+and 160 to 190 CPU-minutes, two thirds of it in the forty mismatch samples); `signoff run
 signoff/pixel.toml` signs off the drawn pixel and its extracted rows in about 4 minutes. CI (.ci/run) builds everything from source, runs `make test`, runs `signoff
 run` on every configuration in signoff/ and prints signoff/pending.
 
