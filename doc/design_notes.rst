@@ -271,7 +271,8 @@ folder each, against the figures of the last CI run at 1e-18:
 
 chgtol 1e-16 still stops with "timestep too small" at the node at every corner.
 
-A clean-clone CI run at chgtol 1e-17 then took 142 CPU-minutes against 177 and 187 at 1e-18, but
+A clean-clone CI run at chgtol 1e-17 then took 142 CPU-minutes, against 177 and 187 in two earlier
+runs at 1e-18 and 159 in a later one on an equally quiet machine, but
 3 of the 40 mismatch samples at slow (samples 6, 36 and 39) stopped with "timestep too small" at
 28.5 to 29.4 us, with the step at 6.25e-20 s and no cause recorded. No pixel had requested yet in
 those samples, so the runs stopped while the first generators ran away, where the looser chgtol
