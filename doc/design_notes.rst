@@ -297,8 +297,9 @@ time from req_n's fall       points   edges
 the rest of the interval     about 100
 ===========================  =======  ===========================================================
 
-Each full-swing edge takes some 30 to 60 points at these options, and the edges of an event come
-one after another, so the count follows the number of nodes that swing. The row benches add the
+The busiest quarter-nanosecond bins hold 95 to 132 points for three or four full-swing edges, some
+25 to 35 points an edge at these options, and the edges of an event come one after another, so the
+count follows the number of nodes that swing. The row benches add the
 same for every pixel, since pixels rarely fire together.
 
 Clock inside the cosimulation, outputs on a strobe
@@ -800,8 +801,9 @@ another pixel requests:
 - A filter (a PMOS from e gated by e_b, and an NMOS on e_b) gives the grant g only once e leads e_b
   by a PMOS threshold. g alone drives col_req_n, row_req_n and the reset latch, and done clears e.
 
-The added devices of pixel_handshake, as netlisted (the rest of the cell as before, with g in
-place of e at the drivers and the reset latch, M8's source on vss and M2's drain on f):
+The new and changed devices of pixel_handshake, as netlisted (M4 drove e_b before and now feeds
+p; the rest of the cell as before, with g in place of e at the drivers and the reset latch, M8's
+source on vss and M2's drain on f):
 
 .. code-block:: spice
 

@@ -317,8 +317,8 @@ otherwise.
      - blocking
      - xtrtol=7 in the decks with XSPICE elements, a 3.3 MHz strobe for the cosimulation's
        outputs, and pixels that go dark after the events that the function bench needs.
-     - .ci/run on a clean clone: 177, 187 and 159 CPU-minutes in three runs, 26 to 29 minutes on 8 cores. A
-       mismatch sample still takes 2.7 to 3.1 CPU-minutes against 2.5 (event_cost in
+     - .ci/run on a clean clone: 177, 187 and 159 CPU-minutes in three runs, 26 to 29 minutes
+       on 8 cores. A mismatch sample still takes 2.7 to 3.1 CPU-minutes against 2.5 (event_cost in
        signoff/pending).
    * - W1
      - The generator's budget was smaller than the sum of its own nodes.
