@@ -271,6 +271,13 @@ folder each, against the figures of the last CI run at 1e-18:
 
 chgtol 1e-16 still stops with "timestep too small" at the node at every corner.
 
+Since removing the 55 mOhm resistor had let chgtol 1e-16 run, C_int and the timer's capacitor were
+tried turned round, with the kit's cap_cmim PLUS on vss, so that the resistor hangs from the rail
+instead of the switching node. It changed nothing (energy bench at typical on a copy of the row's
+configuration with the two capacitors turned round): 1,160 time points an event and 74.8 fJ at
+chgtol 1e-18, 915 and 74.5 fJ at 1e-17, and "timestep too small" with "trouble with node node"
+at 1e-16 and at ngspice's default chgtol. The capacitors stay as drawn.
+
 A clean-clone CI run at chgtol 1e-17 then took 142 CPU-minutes, against 177 and 187 in two earlier
 runs at 1e-18 and 159 in a later one on an equally quiet machine, but
 3 of the 40 mismatch samples at slow (samples 6, 36 and 39) stopped with "timestep too small" at
