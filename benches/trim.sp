@@ -18,14 +18,14 @@ xfixture vdd 0 vpd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 reset row_ack row_req_n
 xloop vdd 0 col_req_n0 code4 code3 code2 code1 code0 start done seen range_error trim_loop start_time={start}
 
 .save v(vdd) v(start) v(done) v(col_req_n0) v(seen) v(code0) v(code1) v(code2) v(code3) v(code4)
-+ v(vreset) v(xrow.xcore.vdac)
++ v(vreset) v(xrow.xcore.xedge.vdac)
 
 .control
 * At slow the search ends near 56.1 us at code 21, and the trimmed interval needs the event after it.
 tran 10n 68u 0 50n
 
 * buffer error when the search starts
-let error = v(vreset) - v(xrow.xcore.vdac)
+let error = v(vreset) - v(xrow.xcore.xedge.vdac)
 meas tran start_error find error at=11u
 let start_error_mv = start_error * 1e3
 echo "start_error_mv = $&start_error_mv"

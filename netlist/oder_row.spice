@@ -13,14 +13,9 @@ xcore vdd vdd vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 code4 code3 code2 code1 co
 .subckt oder_row_core vdd_pixels vdd_buffer vdd_string vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7
 + code4 code3 code2 code1 code0 reset row_ack row_req_n
 + col_req_n0 col_req_n1 col_req_n2 col_req_n3 col_req_n4 col_req_n5 col_req_n6 col_req_n7 vreset
-
-* reset level and the generators' source line
-xdac vdd_string vss code4 code3 code2 code1 code0 vdac vsource reset_dac
-xbuffer vdd_buffer vss vdac vreset vreset pbias reset_buffer
-
-* row handshake and the pixels' bias
-xrow vdd_pixels vss row_req_n col_req_n0 col_req_n1 col_req_n2 col_req_n3 col_req_n4 col_req_n5 col_req_n6
-+ col_req_n7 row_ack reset pbias ack rst_g vbias row_handshake
+xedge vdd_pixels vdd_buffer vdd_string vss code4 code3 code2 code1 code0 reset row_ack row_req_n
++ col_req_n0 col_req_n1 col_req_n2 col_req_n3 col_req_n4 col_req_n5 col_req_n6 col_req_n7 vreset vsource vbias ack
++ rst_g oder_row_edge
 
 * pixels
 xpixel0 vdd_pixels vss pd0 vreset vsource vbias ack rst_g row_req_n col_req_n0 pixel
@@ -31,6 +26,20 @@ xpixel4 vdd_pixels vss pd4 vreset vsource vbias ack rst_g row_req_n col_req_n4 p
 xpixel5 vdd_pixels vss pd5 vreset vsource vbias ack rst_g row_req_n col_req_n5 pixel
 xpixel6 vdd_pixels vss pd6 vreset vsource vbias ack rst_g row_req_n col_req_n6 pixel
 xpixel7 vdd_pixels vss pd7 vreset vsource vbias ack rst_g row_req_n col_req_n7 pixel
+.ends oder_row_core
+
+* DAC, buffer, row handshake and the row lines, all of the row but its pixels
+.subckt oder_row_edge vdd_pixels vdd_buffer vdd_string vss code4 code3 code2 code1 code0 reset row_ack row_req_n
++ col_req_n0 col_req_n1 col_req_n2 col_req_n3 col_req_n4 col_req_n5 col_req_n6 col_req_n7 vreset vsource vbias ack
++ rst_g
+
+* reset level and the generators' source line
+xdac vdd_string vss code4 code3 code2 code1 code0 vdac vsource reset_dac
+xbuffer vdd_buffer vss vdac vreset vreset pbias reset_buffer
+
+* row handshake and the pixels' bias
+xrow vdd_pixels vss row_req_n col_req_n0 col_req_n1 col_req_n2 col_req_n3 col_req_n4 col_req_n5 col_req_n6
++ col_req_n7 row_ack reset pbias ack rst_g vbias row_handshake
 
 * row lines, 160 um at 0.2 fF/um
 cwire_req row_req_n vss 32f
@@ -56,4 +65,4 @@ cwire_code3 code3 vss 8f
 cwire_code2 code2 vss 8f
 cwire_code1 code1 vss 8f
 cwire_code0 code0 vss 8f
-.ends oder_row_core
+.ends oder_row_edge
