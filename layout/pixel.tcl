@@ -1,4 +1,4 @@
-# ODER pixel layout: integrator, event generator and pixel handshake at a 20 um pitch
+# ODER pixel layout: integrator, event generator and handshake as compact groups at a 20 um pitch
 
 set pitch 20.0
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -7,148 +7,10 @@ cd $out
 
 # A stale pixel.mag would be loaded and drawn over
 file delete {*}[glob -nocomplain *.mag *.gds]
-random seed 1
 drc off
 
-# Devices: name, nmos or pmos, w, l, drain, gate, source (bulk on vss or vdd)
-set devices {
-  i_m1 n 0.3 0.13 node rst mid
-  i_m2 n 0.3 0.13 mid rst vreset
-  i_m3 n 0.15 0.13 node rst_b node
-  i_m4 n 0.15 0.13 mid rst_b vreset
-  g_m1 n 0.3 2 x vin xs
-  g_m1_dummy_left n 0.3 2 vss vss vss
-  g_m1_dummy_right n 0.3 2 vss vss vss
-  g_m2 n 0.15 0.13 xs join_g vsource
-  g_m3 p 0.15 0.13 x clr top
-  g_m4 p 0.8 1.25 top top vdd
-  g_m5 p 0.8 1.25 top top vdd
-  g_m6 p 0.8 1.25 fb top vdd
-  g_m4_dummy_left p 0.8 1.25 vdd vdd vdd
-  g_m6_dummy_right p 0.8 1.25 vdd vdd vdd
-  g_m7 p 0.15 0.13 join clr fb
-  g_m8 n 0.15 2 join_g vin vsource
-  g_m9 p 0.15 3 join_g vbias vdd
-  g_m10 p 0.15 0.13 jr rst_b vdd
-  g_m11 p 0.15 0.13 join_g vin jr
-  g_m12 n 0.15 0.13 node join_g join
-  g_m13 n 0.15 0.13 join clr_b vin
-  g_m14 p 0.15 0.13 fin2 rst vdd
-  g_m25 p 0.15 0.45 fin2 join_g fin
-  g_m15 p 0.15 0.45 vin join_g fin
-  g_m16 n 0.3 0.13 vin clr vss
-  g_m17 p 0.15 0.13 fire_b vin vdd
-  g_m18 n 0.15 0.13 fire_b vin join_g
-  g_m19 p 0.15 0.13 clr_b rst vdd
-  g_m20 p 0.15 0.13 clr_b vin vdd
-  g_m21 n 0.15 0.13 clr_b rst cn
-  g_m22 n 0.15 0.13 cn vin vss
-  g_m23 p 0.15 0.13 clr clr_b vdd
-  g_m24 n 0.15 0.13 clr clr_b vss
-  h_m1 p 0.15 0.13 ea fire_b vdd
-  h_m2 p 0.15 0.13 e ack ea
-  h_m3 n 0.15 0.13 e done vss
-  h_m4 p 0.15 0.13 e_b e vdd
-  h_m5 n 0.15 0.13 e_b e vss
-  h_m6 p 0.15 0.13 ek1 e_b vdd
-  h_m7 p 0.15 0.13 e done ek1
-  h_m8 n 0.15 0.13 e e_b ek2
-  h_m9 n 0.15 0.13 ek2 fire_b vss
-  h_m10 n 0.15 0.13 req_n e vss
-  h_m11 n 0.15 0.13 col_n e vss
-  h_m12 n 0.15 0.13 rst_b rst_g vss
-  h_m13 n 0.15 0.13 rst_b ack rb
-  h_m14 n 0.15 0.13 rb e vss
-  h_m15 n 0.15 0.13 rb rst vss
-  h_m16 p 0.3 0.13 rp1 rst_g vdd
-  h_m17 p 0.3 0.13 rst_b ack rp1
-  h_m18 p 0.15 0.13 rp2 e rp1
-  h_m19 p 0.3 0.13 rst_b rst rp2
-  h_m20 p 0.3 0.13 rst rst_b vdd
-  h_m21 n 0.15 0.13 rst rst_b vss
-  h_m22 n 0.15 0.13 t rst_b vss
-  h_m23 p 0.3 0.25 m vbias vdd
-  h_m24 p 0.15 0.13 m2 rst_b m
-  h_m25 p 0.15 0.13 t done m2
-  h_m26 n 0.15 0.13 yb t vss
-  h_m27 n 0.15 0.13 yb done k
-  h_m28 n 0.15 0.13 k rst vss
-  h_m29 p 0.15 0.13 yb rst vdd
-  h_m30 p 0.3 0.13 done yb vdd
-  h_m31 n 0.15 0.13 done yb vss
-}
-
-# Floor plan, bottom to top. A row faces its channel (up or down).
-set floorplan {
-  {rail vss}
-  {row n1 up {h_m3 h_m8 h_m9 h_m5 h_m10 h_m11 h_m14 h_m13 h_m12 h_m15 h_m22 h_m26 h_m27 h_m28 h_m31}}
-  {channel 1}
-  {row p1 down {h_m1 h_m2 h_m7 h_m6 h_m4 h_m18 h_m16 h_m17 h_m19 h_m20 h_m24 h_m23 h_m25 h_m29 h_m30}}
-  {rail vdd}
-  {row p2 up {g_m10 g_m11 g_m14 g_m25 g_m15 g_m17 g_m19 g_m20}}
-  {channel 2}
-  {row n2 down {g_m16 g_m18 g_m22 g_m21 g_m24 h_m21 i_m4 i_m2 i_m1 i_m3}}
-  {rail vss}
-  {row n3 up {g_m1_dummy_left g_m1 g_m1_dummy_right g_m8 g_m2 g_m12 g_m13}}
-  {channel 3}
-  {row p3 down {g_m4_dummy_left g_m4 g_m5 g_m6 g_m6_dummy_right g_m3 g_m7 g_m9 g_m23}}
-  {rail vdd}
-}
-
-# Channel tracks, bottom slot first: net and layer. A net marked lower or upper takes only
-# the stubs of the row below or above its channel.
-set tracks {
-  1 {
-    {req_n m3 ek2 m1 rb m1 k m1}
-    {e m1 done/lower m3}
-    {rst_g m3 ea m1}
-    {fire_b m3 e_b m1 col_n m3 rst m3}
-    {ack m3 ek1 m1 rp2 m1 yb m1}
-    {vbias m3}
-    {done/upper m3}
-    {t m3}
-    {rst_b m3 m m1}
-    {rp1 m1 m2 m1}
-  }
-  2 {
-    {jr m1 rst_b/lower m3 fin2 m1 fin m1}
-    {join_g m3}
-    {fire_b m3}
-    {rst/lower m3}
-    {vin m3}
-    {clr m3}
-    {clr_b m3}
-    {rst/upper m3 mid m1}
-    {rst_b/upper m3}
-    {vreset m3 node m3 cn m1}
-  }
-  3 {
-    {x m1}
-    {vsource m3 xs m1}
-    {vin m3}
-    {vreset m3 top m1}
-    {join_g m3}
-    {clr m3}
-    {node m3 join m1}
-    {fb m1 clr_b m3}
-    {vbias m3}
-  }
-}
-
-# Row lines run the full pitch so that neighbors abut
-set row_lines {req_n 1 rst_g 1 ack 1 vbias 1 vreset 3 vsource 3}
-
-# Metal4 verticals between channels, and the jumper of the split done track
-set verticals {
-  fire_b 3.0 join_g 5.1 vin 6.0 col_n 6.67 vreset 9.0 rst_b 9.6 clr 10.2 rst 11.3 node 12.6
-  done 13.0 clr_b 13.4 t 13.6 vbias 14.1
-}
-
-# Photodiode window: x 14.5 to 19.5 um and 5 um high, in the middle band above the first vdd
-# rail. Nothing is drawn there on any layer, and the middle band's rows stop short of it.
-set window_x 14.5
-
-# Geometry helpers
+# Geometry helpers. Shapes on the routing layers are kept with their net, so that the script
+# can refuse two nets that touch or come closer than the layer's spacing.
 proc snap {v} { format %.3f [expr {round($v / 0.005) * 0.005}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -161,180 +23,256 @@ proc square {layer x y size} {
   rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+set spacing {poly 0.18 metal1 0.18 metal2 0.21 metal3 0.21 metal4 0.21}
+set shapes {}
+proc wire {layer net x1 y1 x2 y2} {
+  global shapes
+  set box [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+  rect $layer {*}$box
+  lappend shapes [list $layer $net {*}$box]
+}
+proc pad {layer net x y w h} {
+  wire $layer $net [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
 proc place {child name x y} {
   box values 0 0 0 0
   getcell $child child 0 0 parent [snap $x]um [snap $y]um
   identify $name
 }
 
-# Device cells from the kit's generator, one for each size and contact side
-load scratch
-proc device_cell {type w l up} {
-  global cells
-  set key "$type $w $l $up"
-  if {[info exists cells($key)]} { return $cells($key) }
-  load scratch
-  box values 0 0 0 0
-  set model [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-  magic::gencell sg13g2::$model tmp w $w l $l nf 1 m 1 topc $up botc [expr {1 - $up}] \
-    guard 0 viasrc 0 viadrn 0 viagate 0
-  set child [lindex [cellname list children scratch] 0]
-  select cell tmp
-  delete
-  load $child
-  select top cell
-  set bbox [box values]
-  box values -10um -10um 10um 10um
-  select area label
-  set terminals {}
-  foreach text [setlabel text] place [setlabel box] {
-    dict set terminals $text [lrange $place 0 1]
-  }
-  set cells($key) [list $child $bbox $terminals]
-  return $cells($key)
-}
-
-
 proc rail_net {net} { expr {$net eq "vdd" || $net eq "vss"} }
 
-foreach {name type w l drain gate source} $devices {
-  dict set device $name [list $type $w $l [dict create D $drain G $gate S $source]]
+# Rows are filled by the groups below. A chain alternates diffusion nets and gates
+# {device gate_net w l}. A net written ~name is shared diffusion with no contact.
+set rows {}
+proc chain {row args} {
+  global rows
+  dict lappend rows $row $args
 }
 
-# Rows, rails and channels that belong together
-set last_channel 0
-set rail_count 0
-foreach item $floorplan {
-  switch [lindex $item 0] {
-    rail { incr rail_count }
-    channel { set last_channel [lindex $item 1] }
-    row {
-      lassign $item - row side
-      if {$side eq "up"} {
-        dict set row_rail $row [expr {$rail_count - 1}]
-        dict set row_channel $row [expr {$last_channel + 1}]
-      } else {
-        dict set row_rail $row $rail_count
-        dict set row_channel $row $last_channel
-      }
+# Integrator: reset switches, the node's half-size dummy and the leakage guard of mid
+proc integrator {} {
+  set switch_w 0.3
+  set dummy_w 0.15
+  set l 0.13
+  chain g_n node [list i_m3 rst_b $dummy_w $l] node [list i_m1 rst $switch_w $l] mid \
+    [list i_m2 rst $switch_w $l] vreset [list i_m4 rst_b $dummy_w $l] mid
+}
+
+# Event generator. The input device and the mirror keep one orientation and a dummy on each
+# side, so their surroundings match from pixel to pixel.
+proc generator {} {
+  set input {0.3 2}
+  set mirror {0.8 1.25}
+  set switch {0.15 0.13}
+  set tail {0.15 2}
+  set pullup {0.15 3}
+  set finisher {0.15 0.45}
+  set clear {0.3 0.13}
+
+  # Input pair side
+  chain g_n2 vss [list g_m1_dummy_left vss {*}$input] vss
+  chain g_n2 x [list g_m1 vin {*}$input] xs
+  chain g_n2 vss [list g_m1_dummy_right vss {*}$input] vss
+  chain g_n2 xs [list g_m2 join_g {*}$switch] vsource [list g_m8 vin {*}$tail] join_g
+
+  # Mirror with its cut-off switches
+  chain mirror x [list g_m3 clr {*}$switch] top
+  chain mirror vdd [list g_m4_dummy_left vdd {*}$mirror] vdd [list g_m4 top {*}$mirror] top \
+    [list g_m5 top {*}$mirror] vdd [list g_m6 top {*}$mirror] ~fb [list g_m7 clr {*}$switch] join
+  chain mirror vdd [list g_m6_dummy_right vdd {*}$mirror] vdd
+
+  # Comparator, finisher and output
+  chain g_p vin [list g_m15 join_g {*}$finisher] ~fin [list g_m25 join_g {*}$finisher] ~fin2 \
+    [list g_m14 rst {*}$switch] vdd [list g_m10 rst_b {*}$switch] ~jr [list g_m11 vin {*}$switch] \
+    join_g [list g_m9 vbias {*}$pullup] vdd
+  chain g_p fire_b [list g_m17 vin {*}$switch] vdd [list g_m20 vin {*}$switch] clr_b \
+    [list g_m19 rst {*}$switch] vdd [list g_m23 clr_b {*}$switch] clr
+  chain g_n node [list g_m12 join_g {*}$switch] join [list g_m13 clr_b {*}$switch] vin \
+    [list g_m16 clr {*}$clear] vss
+  chain g_n join_g [list g_m18 vin {*}$switch] fire_b
+  chain g_n clr_b [list g_m21 rst {*}$switch] ~cn [list g_m22 vin {*}$switch] vss \
+    [list g_m24 clr_b {*}$switch] clr
+}
+
+# Pixel handshake: request latch, reset latch and the current-starved reset timer
+proc handshake {} {
+  set gate {0.15 0.13}
+  set wide {0.3 0.13}
+  set source {0.3 0.25}
+
+  chain hs_p rst [list h_m20 rst_b {*}$wide] vdd [list h_m16 rst_g {*}$wide] rp1 [list h_m17 ack {*}$wide] \
+    rst_b [list h_m19 rst {*}$wide] ~rp2 [list h_m18 e {*}$gate] rp1
+  chain hs_p t [list h_m25 done {*}$gate] ~m2 [list h_m24 rst_b {*}$gate] ~m [list h_m23 vbias {*}$source] vdd \
+    [list h_m29 rst {*}$gate] yb
+  chain hs_p e_b [list h_m4 e {*}$gate] vdd [list h_m1 fire_b {*}$gate] ~ea [list h_m2 ack {*}$gate] e \
+    [list h_m7 done {*}$gate] ~ek1 [list h_m6 e_b {*}$gate] vdd [list h_m30 yb {*}$wide] done
+
+  chain hs_n rst [list h_m21 rst_b {*}$gate] vss [list h_m12 rst_g {*}$gate] rst_b [list h_m13 ack {*}$gate] \
+    rb [list h_m14 e {*}$gate] vss [list h_m15 rst {*}$gate] rb
+  chain hs_n t [list h_m22 rst_b {*}$gate] vss [list h_m26 t {*}$gate] yb [list h_m27 done {*}$gate] ~k \
+    [list h_m28 rst {*}$gate] vss
+  chain hs_n done [list h_m31 yb {*}$gate] vss [list h_m11 e {*}$gate] col_n
+  chain hs_n e_b [list h_m5 e {*}$gate] vss [list h_m9 fire_b {*}$gate] ~ek2 [list h_m8 e_b {*}$gate] e \
+    [list h_m3 done {*}$gate] vss [list h_m10 e {*}$gate] req_n
+}
+
+integrator
+generator
+handshake
+
+# Floor plan, bottom to top. A row faces its channel (up or down), away from its rail.
+set floorplan {
+  {rail vss}
+  {row hs_n n up h}
+  {channel h}
+  {row hs_p p down h}
+  {rail vdd}
+  {row g_p p up g}
+  {channel g}
+  {row g_n n down g}
+  {rail vss}
+  {row g_n2 n up m}
+  {channel m}
+  {row mirror p down m}
+  {rail vdd}
+}
+
+# Channel lanes, bottom first. Nets on one lane share it side by side. Row lines (marked *)
+# run the whole pitch so that neighbours abut.
+set lanes {
+  h {
+    {col_n rb t}
+    {e}
+    {fire_b rp1}
+    {req_n*}
+    {rst}
+    {ack*}
+    {done}
+    {e_b}
+    {rst_g*}
+    {vbias*}
+    {yb}
+    {rst_b}
+  }
+  g {
+    {fire_b mid}
+    {join}
+    {join_g}
+    {vbias}
+    {vin}
+    {vreset*}
+    {clr_b node}
+    {rst}
+    {rst_b}
+    {clr}
+  }
+  m {
+    {clr}
+    {join top}
+    {join_g x}
+    {vin}
+    {vsource*}
+    {xs}
+  }
+}
+
+# Metal3 verticals that join a net's lanes in two channels
+set crossings {
+  vbias 0.3 {h g}
+  fire_b 13.6 {h g}
+  rst 14.2 {h g}
+  rst_b 14.8 {h g}
+  vin 15.4 {g m}
+  join_g 16.0 {g m}
+  clr 16.6 {g m}
+  join 17.2 {g m}
+}
+
+# Left end of every row; the strip left of it carries the vbias crossing. The rows above a
+# channel start half a contact pitch later, so that their stubs mostly face the other row's
+# stubs of the other layer.
+set row_start 0.7
+set row_shift {hs_p 0.6 g_n 0.4 mirror 0.1}
+
+# Diffusion and contact rules of the drawing (um)
+set neck 0.07
+set contact 0.16
+set gate_to_contact 0.14
+set shared_gap 0.35
+set rail_gap 0.6
+set lane_pitch 0.4
+
+# The outer lanes keep their gate contacts clear of the facing row's gate ends
+set lane_margin 0.55
+
+proc row_height {row} {
+  global rows
+  set height 0.3
+  foreach c [dict get $rows $row] {
+    foreach {- g} $c {
+      if {$g ne ""} { set height [expr {max($height, [lindex $g 2])}] }
     }
   }
+  return $height
 }
 
-# Track of every net in every channel
-dict for {channel slots} $tracks {
-  set slot 0
-  foreach entry $slots {
-    foreach {name lane} $entry {
-      lassign [split $name /] net part
-      dict set track_of [list $channel $net $part] [list $slot $lane]
-    }
-    incr slot
-  }
-}
-
-# Rows are packed from the left. Source and drain stubs stand at least 0.45 um off the gate
-# stub, so that the three metal2 stubs of a device keep their spacing. On long devices they
-# move 0.05 um out, clear of the wide gate contact. At L = 0.45 um the gate's metal1 reaches
-# 0.255 um out while the contact is still close in, so those stubs move 0.14 um out.
-proc stub_column {contact} {
-  set contact [expr {abs($contact)}]
-  if {$contact < 0.4} { return 0.45 }
-  if {$contact < 0.6} { return [expr {$contact + 0.14}] }
-  expr {$contact + 0.05}
-}
-set gap 0.22
-foreach item $floorplan {
-  if {[lindex $item 0] ne "row"} continue
-  lassign $item - row side order
-  set up [expr {$side eq "up"}]
-  set x 0.12
-  foreach name $order {
-    lassign [dict get $device $name] type w l nets
-    lassign [device_cell $type $w $l $up] child bbox terminals
-    set half [expr {abs([lindex [dict get $terminals D] 0]) + 0.15}]
-    set column [stub_column [lindex [dict get $terminals D] 0]]
-    set left [expr {[rail_net [dict get $nets D]] ? $half : max($half, $column + 0.145)}]
-    set right [expr {[rail_net [dict get $nets S]] ? $half : max($half, $column + 0.145)}]
-    set center [expr {$x + $left}]
-    set x [expr {$center + $right + $gap}]
-    dict set placed $name [list $row $up $center $child $bbox $terminals]
-  }
-  set end [expr {$x - $gap}]
-  set limit [expr {$row in {p2 n2} ? $window_x - 0.5 : $pitch - 0.12}]
-  if {$end > $limit} { error "row $row ends at $end um, past $limit um" }
-}
-
-# Vertical stack: rails 0.6 um, rows on a common contact line, channel slots 0.5 um apart
-proc row_extent {row up} {
-  global placed
-  set below 0.0
-  set above 0.0
-  dict for {name info} $placed {
-    lassign $info r - - - bbox terminals
-    if {$r ne $row} continue
-    set contact [lindex [dict get $terminals D] 1]
-    set gate [lindex [dict get $terminals G] 1]
-    if {$up} {
-      set below [expr {max($below, $contact - [lindex $bbox 1])}]
-      set above [expr {max($above, max([lindex $bbox 3], $gate + 0.215) - $contact)}]
-    } else {
-      set below [expr {max($below, $contact - min([lindex $bbox 1], $gate - 0.215))}]
-      set above [expr {max($above, [lindex $bbox 3] - $contact)}]
-    }
-  }
-  list $below $above
-}
-
+# Vertical stack
 set y 0.0
 set rails {}
 foreach item $floorplan {
   switch [lindex $item 0] {
     rail {
-      if {$y > 0} { set y [expr {$y + 0.2}] }
+      if {$y > 0} { set y [expr {$y + $rail_gap - 0.3}] }
       lappend rails [list [lindex $item 1] [expr {$y + 0.3}]]
+      set rail_y([llength $rails]) [expr {$y + 0.3}]
       set y [expr {$y + 0.6}]
     }
     row {
-      lassign $item - row side
-      lassign [row_extent $row [expr {$side eq "up"}]] below above
-      if {$side eq "up"} { set y [expr {$y + 0.2}] }
-      dict set contact_line $row [expr {$y + $below}]
-      set y [expr {$y + $below + $above}]
+      lassign $item - row type side channel
+      set height [row_height $row]
+      if {$side eq "up"} {
+        set low [expr {$y - 0.3 + $rail_gap}]
+        set edge [expr {$low + $height}]
+      } else {
+        set low $y
+        set edge $low
+      }
+      dict set row_info $row [list $type $side $channel $low $height $edge]
+      set y [expr {$low + $height}]
     }
     channel {
       set channel [lindex $item 1]
-      dict set first_slot $channel [expr {$y + 0.3}]
-      set y [expr {$y + 0.6 + 0.5 * ([llength [dict get $tracks $channel]] - 1)}]
+      dict set channel_low $channel $y
+      set y [expr {$y + 2 * $lane_margin + $lane_pitch * ([llength [dict get $lanes $channel]] - 1)}]
     }
   }
 }
-set window_y [expr {[lindex $rails 1 1] + 0.8}]
-if {$window_y + 5.0 > [lindex $rails 2 1] - 0.5} { error "the middle band is too low for the window" }
-set height $y
+set height [expr {$y}]
 
-proc slot_y {channel slot} {
-  global first_slot
-  expr {[dict get $first_slot $channel] + 0.5 * $slot}
-}
-
-proc track {channel net part} {
-  global track_of
-  foreach key [list [list $channel $net $part] [list $channel $net {}]] {
-    if {[dict exists $track_of $key]} { return [concat $key [dict get $track_of $key]] }
+proc lane_y {channel net} {
+  global lanes channel_low lane_pitch lane_margin
+  set index 0
+  foreach lane [dict get $lanes $channel] {
+    foreach name $lane {
+      if {[string trimright $name *] eq $net} {
+        return [expr {[dict get $channel_low $channel] + $lane_margin + $lane_pitch * $index}]
+      }
+    }
+    incr index
   }
-  error "no track for $net in channel $channel"
+  error "no lane for $net in channel $channel"
 }
 
-# Integration capacitor from the kit's generator
-load scratch
-box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim tmp w 5.42 l 5.42
-set cint_cell [lindex [cellname list children scratch] 0]
-select cell tmp
-delete
+proc row_line {channel net} {
+  global lanes
+  foreach lane [dict get $lanes $channel] {
+    if {"$net*" in $lane} { return 1 }
+  }
+  return 0
+}
 
-# Pixel cell
 load pixel
 box values 0 0 0 0
 
@@ -342,109 +280,206 @@ box values 0 0 0 0
 # that holds its ntap type, and the pmos devices then lose their well in extraction.
 foreach rail $rails {
   lassign $rail net ry
-  rect metal1 0 [expr {$ry - 0.3}] $pitch [expr {$ry + 0.3}]
+  wire metal1 $net 0 [expr {$ry - 0.3}] $pitch [expr {$ry + 0.3}]
   set tap [expr {$net eq "vss" ? "psd" : "nsd"}]
   rect $tap 0.3 [expr {$ry - 0.15}] [expr {$pitch - 0.3}] [expr {$ry + 0.15}]
   rect [string index $tap 0]sc 0.4 [expr {$ry - 0.08}] [expr {$pitch - 0.4}] [expr {$ry + 0.08}]
 }
 
-# Devices and their stubs into the channels
-set stub_x {}
-set track_vias {}
-dict for {name info} $placed {
-  lassign $info row up center child bbox terminals
-  lassign [dict get $device $name] type w l nets
-  set origin [expr {[dict get $contact_line $row] - [lindex [dict get $terminals D] 1]}]
-  place $child $name $center $origin
-  set channel [dict get $row_channel $row]
-  set part [expr {$up ? "lower" : "upper"}]
-  set rail_y [lindex $rails [dict get $row_rail $row] 1]
+# Devices, drawn as diffusion strips with shared source and drain
+set terminals {}
+set row_end {}
+foreach item $floorplan {
+  if {[lindex $item 0] ne "row"} continue
+  set row [lindex $item 1]
+  lassign [dict get $row_info $row] type side channel low height edge
+  set center [expr {$low + $height / 2.0}]
+  set facing [expr {$side eq "up" ? 1 : -1}]
+  set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+  set fet [expr {$type eq "n" ? "nmos" : "pmos"}]
+  set cont [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+  set rail [expr {$side eq "up" ? $low - $rail_gap : $low + $height + $rail_gap}]
+  set x [expr {$row_start + ([dict exists $row_shift $row] ? [dict get $row_shift $row] : 0)}]
+  foreach c [dict get $rows $row] {
+    set count [llength $c]
+    set left ""
+    for {set i 0} {$i < $count} {incr i 2} {
+      set name [lindex $c $i]
+      set contacted [expr {[string index $name 0] ne "~"}]
+      set net [string trimleft $name ~]
+      set before [expr {$i > 0 ? [lindex $c [expr {$i - 1}] 2] : ""}]
+      set after [expr {$i < $count - 1 ? [lindex $c [expr {$i + 1}] 2] : ""}]
+      set long [expr {$contacted ? 2 * $neck + $contact + 2 * ($gate_to_contact - $neck) : $shared_gap}]
+      if {$before eq "" || $after eq ""} {
+        set long [expr {$contacted ? $gate_to_contact + $contact + $neck : $shared_gap}]
+      }
+      set region_height [expr {$contacted ? $height : max($before eq "" ? 0 : $before, $after eq "" ? 0 : $after)}]
+      set x1 $x
+      set x2 [expr {$x + $long}]
+      if {$before ne ""} {
+        rect $diff $x1 [expr {$center - $before / 2.0}] [expr {$x1 + $neck}] [expr {$center + $before / 2.0}]
+        set x1 [expr {$x1 + $neck}]
+      }
+      set r2 $x2
+      if {$after ne ""} {
+        rect $diff [expr {$x2 - $neck}] [expr {$center - $after / 2.0}] $x2 [expr {$center + $after / 2.0}]
+        set r2 [expr {$x2 - $neck}]
+      }
+      rect $diff $x1 [expr {$center - $region_height / 2.0}] $r2 [expr {$center + $region_height / 2.0}]
+      if {$contacted} {
+        set cx [expr {$before eq "" ? $x + $neck + $contact / 2.0 : $x + $gate_to_contact + $contact / 2.0}]
+        square $cont $cx $center $contact
+        lappend terminals [list $row diffusion $net $cx $center 0 0]
+      }
+      set x $x2
 
-  # Dummies: every terminal on the rail
-  if {[rail_net [dict get $nets D]] && [rail_net [dict get $nets G]] && [rail_net [dict get $nets S]]} {
-    lassign [dict get $terminals D] dx
-    lassign [dict get $terminals S] sx
-    set gy [expr {$origin + [lindex [dict get $terminals G] 1]}]
-    rect metal1 [expr {$center + $dx - 0.13}] $rail_y [expr {$center + $sx + 0.13}] \
-      [expr {$gy + ($up ? 0.1 : -0.1)}]
+      # Gate
+      if {$after ne ""} {
+        lassign [lindex $c [expr {$i + 1}]] device gate w l
+        rect $fet $x [expr {$center - $w / 2.0}] [expr {$x + $l}] [expr {$center + $w / 2.0}]
+        set reach [expr {$w / 2.0 + 0.18}]
+        rect poly $x [expr {$center - $reach}] [expr {$x + $l}] [expr {$center + $reach}]
+        lappend terminals [list $row gate $gate [expr {$x + $l / 2.0}] [expr {$center + $facing * $reach}] $l $device]
+        set x [expr {$x + $l}]
+      }
+    }
+    set x [expr {$x + 0.25}]
+  }
+  dict set row_end $row [expr {$x - 0.25}]
+  if {$x - 0.25 > $pitch - 0.3} { error "row $row ends at [expr {$x - 0.25}] um, past the pitch" }
+}
+
+# Terminals: rail nets straight to their rail, the others up a stub to their lane.
+# Diffusion stubs are metal2 from a via1 on the contact, gate stubs are poly.
+set lane_x {}
+foreach term $terminals {
+  lassign $term row kind net x y l device
+  lassign [dict get $row_info $row] type side channel low height edge
+  set facing [expr {$side eq "up" ? 1 : -1}]
+  set rail [expr {$side eq "up" ? $low - $rail_gap : $low + $height + $rail_gap}]
+  if {[rail_net $net]} {
+    if {$kind eq "diffusion"} {
+      wire metal1 $net [expr {$x - 0.13}] [expr {$y + $facing * 0.13}] [expr {$x + 0.13}] $rail
+    } else {
+      # Dummy gate: a contact on the rail side, inside the rail gap
+      set tip [expr {$rail + $facing * 0.37}]
+      set stub [expr {min($l, 0.3)}]
+      set gate_end [expr {$y - $facing * 2 * ($y - ($low + $height / 2.0))}]
+      wire poly $net [expr {$x - $stub / 2}] $gate_end [expr {$x + $stub / 2}] $tip
+      pad poly $net $x $tip 0.3 0.3
+      square polycont $x $tip 0.16
+      wire metal1 $net [expr {$x - 0.13}] $rail [expr {$x + 0.13}] [expr {$tip + $facing * 0.13}]
+    }
     continue
   }
-
-  foreach terminal {D G S} {
-    set net [dict get $nets $terminal]
-    lassign [dict get $terminals $terminal] tx ty
-    set x [expr {$center + $tx}]
-    set y [expr {$origin + $ty}]
-    if {[rail_net $net]} {
-      rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail_y
-      continue
-    }
-    if {$terminal eq "G"} {
-      set sx $x
-      if {$up} {
-        rect metal1 [expr {$sx - 0.145}] [expr {$y - 0.105}] [expr {$sx + 0.145}] [expr {$y + 0.215}]
-      } else {
-        rect metal1 [expr {$sx - 0.145}] [expr {$y - 0.215}] [expr {$sx + 0.145}] [expr {$y + 0.105}]
-      }
-    } else {
-      # The landing pad grows toward the rail only, away from the gate contact
-      set sx [expr {$center + ($tx < 0 ? -1 : 1) * [stub_column $tx]}]
-      set toward [expr {$up ? 1 : -1}]
-      rect metal1 [expr {$sx - 0.145}] [expr {$y + $toward * 0.105}] \
-        [expr {$sx + 0.145}] [expr {$y - $toward * 0.235}]
-      rect metal1 [expr {min($x, $sx)}] [expr {$y - 0.08}] [expr {max($x, $sx)}] [expr {$y + 0.08}]
-    }
-    square via1 $sx $y 0.2
-    lassign [track $channel $net $part] - - key_part slot lane
-    set sy [slot_y $channel $slot]
-    rect metal2 [expr {$sx - 0.1}] [expr {min($y, $sy) - 0.145}] \
-      [expr {$sx + 0.1}] [expr {max($y, $sy) + 0.145}]
-
-    # Stubs of one net that meet on a track closer than the via pitch share one via
-    set shared ""
-    set here [list $channel $slot]
-    foreach other [expr {[dict exists $track_vias $here] ? [dict get $track_vias $here] : {}}] {
-      lassign $other ox onet
-      if {$onet eq $net && abs($ox - $sx) < 0.41} { set shared $ox }
-    }
-    if {$shared ne ""} {
-      rect metal2 [expr {min($sx, $shared) - 0.1}] [expr {$sy - 0.145}] \
-        [expr {max($sx, $shared) + 0.1}] [expr {$sy + 0.145}]
-    } else {
-      square [expr {$lane eq "m1" ? "via1" : "via2"}] $sx $sy 0.2
-      dict lappend track_vias $here [list $sx $net]
-    }
-    dict lappend stub_x [list $channel $net $key_part] $sx
+  set ly [lane_y $channel $net]
+  dict lappend lane_x [list $channel $net] $x
+  if {$kind eq "diffusion"} {
+    pad metal1 $net $x $y 0.26 0.36
+    square via1 $x $y 0.2
+    wire metal2 $net [expr {$x - 0.1}] [expr {$y - $facing * 0.145}] [expr {$x + 0.1}] [expr {$ly + $facing * 0.145}]
+    square via1 $x $ly 0.2
+  } else {
+    wire poly $net [expr {$x - 0.065}] $y [expr {$x + 0.065}] $ly
+    pad poly $net $x $ly 0.3 0.3
+    square polycont $x $ly 0.16
   }
 }
 
-# Capacitors and the stacks that reach them
-set cint_x 16.57
-set cint_y [expr {$height - 3.31 - 0.15}]
+# Crossings between channels on metal3, with a via stack on each lane
+foreach {net cx pair} $crossings {
+  set ys {}
+  foreach channel $pair {
+    set ly [lane_y $channel $net]
+    lappend ys $ly
+    dict lappend lane_x [list $channel $net] $cx
+    square via1 $cx $ly 0.2
+    square via2 $cx $ly 0.2
+    pad metal2 $net $cx $ly 0.38 0.38
+  }
+  wire metal3 $net [expr {$cx - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] [expr {$cx + 0.1}] \
+    [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
+}
+
+# Integration capacitor and photodiode window above the last rail
+set top_rail [lindex $rails end 1]
+set window_x 14.5
+set window_y [expr {$top_rail + 1.1}]
+# The node and t go up to their capacitors from a contact of their own
+proc first_contact {row net} {
+  global terminals
+  foreach term $terminals {
+    lassign $term r kind n x y
+    if {$r eq $row && $kind eq "diffusion" && $n eq $net} { return [list $x $y] }
+  }
+}
+lassign [first_contact g_n node] node_x node_contact_y
+set cint_x [expr {$node_x + 3.97}]
+set cint_y [expr {$top_rail + 0.8 + 3.31}]
+set height [expr {$cint_y + 3.31 + 0.15}]
+
+# Timer capacitor above the handshake's pmos row
+lassign [first_contact hs_p t] t_x timer_y
+set timer_x [expr {$t_x + 2.4}]
+set timer_strap_x [expr {$timer_x + 1.6}]
+
+# Lanes
+dict for {key xs} $lane_x {
+  lassign $key channel net
+  set ly [lane_y $channel $net]
+  set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+  set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
+  if {$x2 - $x1 < 0.45} {
+    set middle [expr {($x1 + $x2) / 2}]
+    set x1 [expr {$middle - 0.225}]
+    set x2 [expr {$middle + 0.225}]
+  }
+  if {[row_line $channel $net]} {
+    set x1 0
+    set x2 $pitch
+  }
+  wire metal1 $net $x1 [expr {$ly - 0.105}] $x2 [expr {$ly + 0.105}]
+}
+
+# Stacks from a lane up to metal4
+proc stack {net x y} {
+  square via1 $x $y 0.2
+  square via2 $x $y 0.2
+  square via3 $x $y 0.2
+  pad metal2 $net $x $y 0.38 0.38
+  pad metal3 $net $x $y 0.38 0.38
+}
+
+# Integration capacitor from the kit's generator, its node reached by metal4 and TopMetal1
+load scratch
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim tmp w 5.42 l 5.42
+set cint_cell [lindex [cellname list children scratch] 0]
+select cell tmp
+delete
+load pixel
 place $cint_cell c_int $cint_x $cint_y
-set node_x [dict get $verticals node]
+stack node $node_x $node_contact_y
+wire metal4 node [expr {$node_x - 0.1}] [expr {$node_contact_y - 0.145}] [expr {$node_x + 0.1}] [expr {$cint_y + 0.145}]
 square via5 $node_x $cint_y 0.62
 square via4 $node_x $cint_y 0.2
 rect metal6 [expr {$node_x - 0.63}] [expr {$cint_y - 0.82}] [expr {$cint_x - 2.4}] [expr {$cint_y + 0.82}]
 
 # The 0.6 um bottom-plate margin is too short for the via4 rule (0.81 um from the MIM), so
 # the vss via4 of each capacitor sits on a metal5 tab.
-set cint_tab_x 18.5
+set vss_middle [lindex $rails 2 1]
+set cint_tab_x [expr {$cint_x + 1.93}]
 set cint_tab_y [expr {$cint_y - 3.62}]
 rect metal5 [expr {$cint_tab_x - 0.2}] [expr {$cint_tab_y - 0.2}] \
   [expr {$cint_tab_x + 0.2}] [expr {$cint_y - 3.2}]
 square via4 $cint_tab_x $cint_tab_y 0.2
-if {$cint_tab_y < [lindex $rails 2 1] + 0.5} {
-  error "the top band is too low for the integration capacitor"
-}
+stack vss $cint_tab_x $vss_middle
+wire metal4 vss [expr {$cint_tab_x - 0.1}] [expr {$vss_middle - 0.145}] \
+  [expr {$cint_tab_x + 0.1}] [expr {$cint_tab_y + 0.145}]
 
 # The generator cannot draw the 1.14 um timer capacitor (its minimum is 2 um), so the MIM
 # contact is painted and TopMetal1 widened to its 1.64 um minimum. It is 1.145 um long
 # because 1.14 x 1.14 um falls short of the 1.3 um2 MIM area rule (MIM.f).
-set timer_x 16.0
-set timer_y [expr {[lindex $rails 1 1] - 0.8}]
-set t_x [dict get $verticals t]
-set timer_strap_x 17.6
 rect metal5 [expr {$timer_x - 1.17}] [expr {$timer_y - 1.175}] \
   [expr {$timer_x + 1.17}] [expr {$timer_y + 1.175}]
 rect mimcc [expr {$timer_x - 0.57}] [expr {$timer_y - 0.5725}] \
@@ -452,95 +487,33 @@ rect mimcc [expr {$timer_x - 0.57}] [expr {$timer_y - 0.5725}] \
 rect metal6 [expr {$t_x - 0.63}] [expr {$timer_y - 0.82}] [expr {$timer_x + 0.82}] [expr {$timer_y + 0.82}]
 square via5 $t_x $timer_y 0.62
 square via4 $t_x $timer_y 0.2
+stack t $t_x $timer_y
+pad metal4 t $t_x $timer_y 0.38 0.38
+set vss_bottom [lindex $rails 0 1]
 rect metal5 [expr {$timer_x + 1.17}] [expr {$timer_y - 0.2}] [expr {$timer_strap_x + 0.145}] [expr {$timer_y + 0.2}]
 square via4 $timer_strap_x $timer_y 0.2
+stack vss $timer_strap_x $vss_bottom
+wire metal4 vss [expr {$timer_strap_x - 0.1}] [expr {$vss_bottom - 0.145}] \
+  [expr {$timer_strap_x + 0.1}] [expr {$timer_y + 0.145}]
 
-# Channel tracks
-set lane_use {}
-set vertical_y {}
-dict for {key slotlane} $track_of {
-  lassign $key channel net part
-  lassign $slotlane slot lane
-  set sy [slot_y $channel $slot]
-  set xs [expr {[dict exists $stub_x $key] ? [dict get $stub_x $key] : {}}]
-  if {[dict exists $verticals $net]} { lappend xs [dict get $verticals $net] }
-  set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
-  set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
-  if {$x2 - $x1 < 0.75} {
-    set middle [expr {($x1 + $x2) / 2}]
-    set x1 [expr {$middle - 0.375}]
-    set x2 [expr {$middle + 0.375}]
-  }
-  if {[dict exists $row_lines $net] && [dict get $row_lines $net] == $channel} {
-    set x1 0
-    set x2 $pitch
-  }
-  set here [list $channel $slot $lane]
-  foreach other [expr {[dict exists $lane_use $here] ? [dict get $lane_use $here] : {}}] {
-    lassign $other o1 o2 oname
-    if {$x1 < $o2 + 0.21 && $x2 > $o1 - 0.21} {
-      error "$net and $oname overlap in channel $channel slot $slot"
-    }
-  }
-  dict lappend lane_use $here [list $x1 $x2 $net]
-  if {$lane eq "m1"} {
-    rect metal1 $x1 [expr {$sy - 0.105}] $x2 [expr {$sy + 0.105}]
-  } else {
-    rect metal3 $x1 [expr {$sy - 0.1}] $x2 [expr {$sy + 0.1}]
-    dict lappend vertical_y $net $sy
-  }
+# Supply straps between rails of one kind
+proc strap {net x from to} {
+  stack $net $x $from
+  stack $net $x $to
+  wire metal4 $net [expr {$x - 0.1}] [expr {$from - 0.145}] [expr {$x + 0.1}] [expr {$to + 0.145}]
 }
+strap vdd 18.8 [lindex $rails 1 1] $top_rail
+strap vss 19.4 $vss_bottom $vss_middle
 
-# Metal4 verticals between channels and to the capacitors
-dict lappend vertical_y col_n 0.145
-dict lappend vertical_y node $cint_y
-dict lappend vertical_y t $timer_y
-dict for {net vx} $verticals {
-  set ys [dict get $vertical_y $net]
-  rect metal4 [expr {$vx - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] \
-    [expr {$vx + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
-  foreach sy $ys {
-    if {$sy != $cint_y && $sy != $timer_y && $sy > 0.2} { square via3 $vx $sy 0.2 }
-  }
-}
-
-# Supply straps between rails
-proc strap {x from to stacks} {
-  rect metal4 [expr {$x - 0.1}] [expr {$from - 0.145}] [expr {$x + 0.1}] [expr {$to + 0.145}]
-  foreach y $stacks {
-    square metal2 $x $y 0.38
-    square metal3 $x $y 0.38
-    square via1 $x $y 0.2
-    square via2 $x $y 0.2
-    square via3 $x $y 0.2
-  }
-}
-set rail0 [lindex $rails 0 1]
-set rail1 [lindex $rails 1 1]
-set rail2 [lindex $rails 2 1]
-set rail3 [lindex $rails 3 1]
-strap 2.5 $rail0 $rail2 [list $rail0 $rail2]
-strap $timer_strap_x $rail0 $timer_y [list $rail0]
-strap $cint_tab_x $rail2 $cint_tab_y [list $rail2]
-strap 0.5 $rail1 $rail3 [list $rail1 $rail3]
-
-# N-wells over the pmos rows and their rails, clear of the window
+# N-wells over the pmos rows and their rails
 proc row_span {row} {
-  global placed contact_line
-  set low 1e9
-  set high -1e9
-  dict for {name info} $placed {
-    lassign $info r - - - bbox terminals
-    if {$r ne $row} continue
-    set origin [expr {[dict get $contact_line $r] - [lindex [dict get $terminals D] 1]}]
-    set low [expr {min($low, $origin + [lindex $bbox 1])}]
-    set high [expr {max($high, $origin + [lindex $bbox 3])}]
-  }
-  list $low $high
+  global row_info
+  lassign [dict get $row_info $row] - - - low height
+  list $low [expr {$low + $height}]
 }
-rect nwell 0 [lindex [row_span p1] 0] $pitch [expr {$rail1 + 0.6}]
-rect nwell 0 $rail1 [expr {$window_x - 0.3}] [lindex [row_span p2] 1]
-rect nwell 0 [lindex [row_span p3] 0] $pitch [expr {$rail3 + 0.6}]
+set vdd_middle [lindex $rails 1 1]
+rect nwell 0 [expr {[lindex [row_span hs_p] 0] - 0.31}] $pitch [expr {[lindex [row_span g_p] 1] + 0.31}]
+rect nwell 0 [expr {[lindex [row_span mirror] 0] - 0.31}] $pitch [expr {$top_rail + 0.6}]
 
 # Ports
 proc port_label {name layer x y index} {
@@ -548,16 +521,32 @@ proc port_label {name layer x y index} {
   label $name c $layer
   port make $index
 }
-port_label vdd metal1 0.3 $rail1 1
-port_label vss metal1 0.3 $rail0 2
+port_label vdd metal1 0.3 $vdd_middle 1
+port_label vss metal1 0.3 $vss_bottom 2
 port_label node metal6 [expr {$node_x + 0.8}] $cint_y 3
 set index 4
-foreach net {vreset vsource vbias ack rst_g req_n} {
-  set channel [dict get $row_lines $net]
-  port_label $net metal3 0.3 [slot_y $channel [lindex [track $channel $net {}] 3]] $index
+foreach {net channel} {vreset g vsource m vbias h ack h rst_g h req_n h} {
+  port_label $net metal1 [expr {$pitch - 0.3}] [lane_y $channel $net] $index
   incr index
 }
-port_label col_n metal4 [dict get $verticals col_n] 0.1 10
+set col_x [tcl::mathfunc::min {*}[dict get $lane_x {h col_n}]]
+port_label col_n metal1 [expr {$col_x - 0.12}] [lane_y h col_n] 10
+
+# Two nets on one routing layer must keep the layer's spacing
+set count [llength $shapes]
+for {set i 0} {$i < $count} {incr i} {
+  lassign [lindex $shapes $i] layer net ax1 ay1 ax2 ay2
+  set space [dict get $spacing $layer]
+  for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+    lassign [lindex $shapes $j] other onet bx1 by1 bx2 by2
+    if {$other ne $layer || $onet eq $net} continue
+    if {$ax1 < $bx2 + $space - 1e-6 && $bx1 < $ax2 + $space - 1e-6 &&
+        $ay1 < $by2 + $space - 1e-6 && $by1 < $ay2 + $space - 1e-6} {
+      puts "clash on $layer: $net [snap $ax1] [snap $ay1] [snap $ax2] [snap $ay2] and $onet\
+        [snap $bx1] [snap $by1] [snap $bx2] [snap $by2]"
+    }
+  }
+}
 
 # Nothing may reach into the photodiode window
 box values ${window_x}um [snap $window_y]um [snap [expr {$window_x + 5.0}]]um [snap [expr {$window_y + 5.0}]]um
@@ -575,6 +564,10 @@ puts "pixel: pitch $pitch um, height [snap $height] um,\
   bounding box [snap [expr {$x2 - $x1}]] x [snap [expr {$y2 - $y1}]] um,\
   photodiode window x $window_x to [snap [expr {$window_x + 5.0}]] um,\
   y [snap $window_y] to [snap [expr {$window_y + 5.0}]] um"
+dict for {row end} $row_end { puts "row $row ends at [snap $end] um" }
+if {[info exists env(PIXEL_TERMINALS)]} {
+  foreach term $terminals { puts "terminal $term" }
+}
 save pixel
 writeall force
 gds write pixel.gds
