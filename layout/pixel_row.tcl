@@ -37,8 +37,7 @@ proc port_patch {name net x y index} {
   switch $net {
     vdd - vss { set layer metal1; set w 0.3; set h 0.3 }
     node { set layer metal6; set w 1.64; set h 1.64 }
-    col_n { set layer metal4; set w 0.2; set h 0.72; set y [expr {$y + 0.26}] }
-    default { set layer metal3; set w 0.72; set h 0.2 }
+    default { set layer metal1; set w 0.45; set h 0.21 }
   }
   rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
   box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
