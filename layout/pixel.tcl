@@ -122,6 +122,24 @@ integrator
 generator
 handshake
 
+# Chain order and mirroring in each row, chosen so that the lanes stay short
+set arrangement {
+  hs_n {{2 3 1 0} {0 0 0 0}}
+  hs_p {{2 1 0} {0 0 0}}
+  g_p {{0 1} {1 1}}
+  g_n {{0 1 2 3} {1 0 0 0}}
+  mirror {{0 1 2} {1 0 0}}
+}
+dict for {row plan} $arrangement {
+  lassign $plan order flip
+  set placed {}
+  foreach i $order {
+    set c [lindex [dict get $rows $row] $i]
+    lappend placed [expr {[lindex $flip $i] ? [lreverse $c] : $c}]
+  }
+  dict set rows $row $placed
+}
+
 # Floor plan, bottom to top. A row faces its channel (up or down), away from its rail.
 set floorplan {
   {rail vss}
@@ -143,58 +161,57 @@ set floorplan {
 # run the whole pitch so that neighbours abut.
 set lanes {
   h {
-    {col_n rb t}
-    {e}
-    {fire_b rp1}
     {req_n*}
-    {rst}
-    {ack*}
-    {done}
-    {e_b}
+    {e}
+    {rst_b e_b rb}
+    {col_n t}
     {rst_g*}
+    {fire_b}
+    {ack*}
     {vbias*}
+    {done rp1}
     {yb}
-    {rst_b}
+    {rst}
   }
   g {
-    {fire_b mid}
-    {join}
-    {join_g}
-    {vbias}
-    {vin}
     {vreset*}
-    {clr_b node}
-    {rst}
+    {fire_b vbias}
+    {join_g mid}
+    {node vin}
     {rst_b}
-    {clr}
+    {join clr}
+    {clr_b}
+    {rst}
   }
   m {
-    {clr}
-    {join top}
-    {join_g x}
-    {vin}
     {vsource*}
+    {vin x}
     {xs}
+    {join_g}
+    {join}
+    {clr}
+    {top}
   }
 }
 
-# Metal3 verticals that join a net's lanes in two channels
+# Metal3 verticals that carry a net from one of its contacts in a row to its lane in the
+# channel across the rail. vbias runs in the strip left of the rows.
 set crossings {
-  vbias 0.3 {h g}
-  fire_b 13.6 {h g}
-  rst 14.2 {h g}
-  rst_b 14.8 {h g}
-  vin 15.4 {g m}
-  join_g 16.0 {g m}
-  clr 16.6 {g m}
-  join 17.2 {g m}
+  fire_b g_p h
+  rst hs_p g
+  rst_b hs_p g
+  vin g_n m
+  join_g g_n m
+  clr g_n m
+  join g_n m
 }
+set bias_x 0.3
 
 # Left end of every row; the strip left of it carries the vbias crossing. The rows above a
 # channel start half a contact pitch later, so that their stubs mostly face the other row's
 # stubs of the other layer.
 set row_start 0.7
-set row_shift {hs_p 0.6 g_n 0.4 mirror 0.1}
+set row_shift {hs_p 0.6 g_n 0.1 mirror 0.8}
 
 # Diffusion and contact rules of the drawing (um)
 set neck 0.07
@@ -202,7 +219,7 @@ set contact 0.16
 set gate_to_contact 0.14
 set shared_gap 0.35
 set rail_gap 0.6
-set lane_pitch 0.4
+set lane_pitch 0.6
 
 # The outer lanes keep their gate contacts clear of the facing row's gate ends
 set lane_margin 0.55
@@ -386,33 +403,42 @@ foreach term $terminals {
   }
 }
 
-# Crossings between channels on metal3, with a via stack on each lane
-foreach {net cx pair} $crossings {
-  set ys {}
-  foreach channel $pair {
-    set ly [lane_y $channel $net]
-    lappend ys $ly
-    dict lappend lane_x [list $channel $net] $cx
-    square via1 $cx $ly 0.2
-    square via2 $cx $ly 0.2
-    pad metal2 $net $cx $ly 0.38 0.38
-  }
-  wire metal3 $net [expr {$cx - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] [expr {$cx + 0.1}] \
-    [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
-}
-
-# Integration capacitor and photodiode window above the last rail
-set top_rail [lindex $rails end 1]
-set window_x 14.5
-set window_y [expr {$top_rail + 1.1}]
-# The node and t go up to their capacitors from a contact of their own
+# Crossings between channels on metal3, from a stack on the contact to one on the far lane
 proc first_contact {row net} {
   global terminals
   foreach term $terminals {
     lassign $term r kind n x y
     if {$r eq $row && $kind eq "diffusion" && $n eq $net} { return [list $x $y] }
   }
+  error "no contact of $net in row $row"
 }
+proc lane_stack {net x y} {
+  square via1 $x $y 0.2
+  square via2 $x $y 0.2
+  pad metal2 $net $x $y 0.38 0.38
+}
+set crossing_x {}
+foreach {net row far} $crossings {
+  lassign [first_contact $row $net] cx cy
+  set ly [lane_y $far $net]
+  dict lappend lane_x [list $far $net] $cx
+  square via2 $cx $cy 0.2
+  lane_stack $net $cx $ly
+  lappend crossing_x $cx
+  wire metal3 $net [expr {$cx - 0.1}] [expr {min($cy, $ly) - 0.145}] [expr {$cx + 0.1}] [expr {max($cy, $ly) + 0.145}]
+}
+foreach channel {h g} {
+  set ly [lane_y $channel vbias]
+  dict lappend lane_x [list $channel vbias] $bias_x
+  lane_stack vbias $bias_x $ly
+}
+wire metal3 vbias [expr {$bias_x - 0.1}] [expr {[lane_y h vbias] - 0.145}] [expr {$bias_x + 0.1}] [expr {[lane_y g vbias] + 0.145}]
+
+# Integration capacitor and photodiode window above the last rail
+set top_rail [lindex $rails end 1]
+set window_x 14.5
+set window_y [expr {$top_rail + 1.1}]
+# The node and t go up to their capacitors from a contact of their own
 lassign [first_contact g_n node] node_x node_contact_y
 set cint_x [expr {$node_x + 3.97}]
 set cint_y [expr {$top_rail + 0.8 + 3.31}]
@@ -469,6 +495,9 @@ rect metal6 [expr {$node_x - 0.63}] [expr {$cint_y - 0.82}] [expr {$cint_x - 2.4
 # the vss via4 of each capacitor sits on a metal5 tab.
 set vss_middle [lindex $rails 2 1]
 set cint_tab_x [expr {$cint_x + 1.93}]
+while {[lsearch -exact [lmap x $crossing_x {expr {abs($x - $cint_tab_x) < 0.6}}] 1] >= 0} {
+  set cint_tab_x [expr {$cint_tab_x - 0.3}]
+}
 set cint_tab_y [expr {$cint_y - 3.62}]
 rect metal5 [expr {$cint_tab_x - 0.2}] [expr {$cint_tab_y - 0.2}] \
   [expr {$cint_tab_x + 0.2}] [expr {$cint_y - 3.2}]
