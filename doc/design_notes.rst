@@ -862,3 +862,85 @@ therefore not in the pixel. It fits once an event costs about a fifth fewer time
 the aim of the handshake's redesign for its 14 fC: fewer swinging nodes and no slow edges, and a
 stand-in whose delay costs fewer points than the kit's delay cells (chains of four
 sg13g2_dlygate4sd1_1 or eight sg13g2_buf_1 cost more for less delay).
+
+Compact drawing of the pixel
+----------------------------
+
+The pixel is drawn again for short nets. Each block is a procedure of its own in layout/pixel.tcl,
+with its device sizes at the top, that lays its devices out as chains: diffusion strips in which
+devices that share a net share a source or drain, and where an inner node that nothing else uses
+(ea, ek1, ek2, rp2, m, m2, k, jr, fin, fin2, cn, fb) gets no contact at all. Devices are drawn in
+diffusion and poly by the script, not by the kit's generator, because the generator cannot share a
+diffusion between two gates. The input device and the mirror keep one gate orientation and their
+dummies (a vss dummy on each side of the input device, a vdd dummy on each side of the mirror), and
+C_int stays the kit's cap_cmim.
+
+Six rows face three channels: the handshake's two rows at the bottom, the generator's comparator and
+clear rows with the integrator in the middle, and the input device facing the mirror at the top. A
+net reaches its lane in a channel by a metal2 stub from its contacts and a poly stub from its gates,
+and the lanes are metal1, 0.6 um apart. The row lines (vreset, vsource, vbias, ack, rst_g, req_n) are
+lanes that run the whole pitch and abut, and vdd and vss are the rails between the rows, joined by a
+metal4 strap each. A net that serves two channels (fire_b, rst, rst_b between the handshake and the
+generator, vin, join_g, clr and join between the two generator channels) goes up in metal3 from one
+of its own contacts to its lane across the rail. The order and mirroring of the chains and the lanes
+are data in the script, chosen by hand with the help of a search outside the project for short
+lanes and no two stubs of one layer crossing. C_int and the 5 x 5 um photodiode window share a band
+above the top rail, and the timer capacitor sits over the handshake's pmos row.
+
+The pixel is 20 um wide and 30.72 um tall (614.4 um², signoff's figure), against 25 um before. The
+wiring of every internal net, summed per net from the capacitors of `signoff extract
+signoff/pixel.toml pixel` (each capacitor counts for both its nets), before and after:
+
+==========  ==========  ==========  ==========  ==========  ==========
+net         before      after       net         before      after
+==========  ==========  ==========  ==========  ==========  ==========
+vin         17.01 fF    7.51 fF     xs          2.37 fF     1.55 fF
+rst         16.50 fF    7.76 fF     rb          2.14 fF     0.97 fF
+done        14.21 fF    5.08 fF     fb          2.10 fF     0.02 fF
+rst_b       13.59 fF    7.73 fF     ek1         1.69 fF     0.00 fF
+join_g      12.28 fF    5.10 fF     m2          1.66 fF     0.01 fF
+clr_b       10.72 fF    3.45 fF     rp1         1.53 fF     1.43 fF
+e           10.21 fF    5.33 fF     cn          1.43 fF     0.01 fF
+clr         10.15 fF    4.97 fF     jr          1.30 fF     0.01 fF
+fire_b      8.63 fF     5.78 fF     fin         1.18 fF     0.00 fF
+t           5.68 fF     2.96 fF     fin2        1.09 fF     0.00 fF
+top         5.09 fF     2.73 fF     m           1.03 fF     0.01 fF
+yb          5.07 fF     3.39 fF     ek2         0.87 fF     0.01 fF
+e_b         4.34 fF     3.20 fF     k           0.74 fF     0.01 fF
+ea          3.47 fF     0.00 fF     x           3.46 fF     1.19 fF
+join        3.35 fF     2.92 fF     mid         2.71 fF     2.17 fF
+rp2         3.22 fF     0.01 fF     all 31      168.8 fF    75.3 fF
+==========  ==========  ==========  ==========  ==========  ==========
+
+Counted once, all the pixel's capacitors come to 73.6 fF against 132.4 fF. The ports carry
+node 3.90 fF (6.23 before), vbias 5.70 (10.87), ack 5.05 (9.22), vreset 3.88 (6.47), rst_g 3.71
+(7.29), req_n 3.17 (4.45), vsource 2.95 (4.68) and col_n 0.86 (1.40).
+
+`signoff run signoff/pixel.toml -j 2` on the drawing (DRC, LVS and the planted mirror dummy fault
+all pass, 4 minutes):
+
+=====================================  ===============  ===============  ===============
+figure, extracted                      typical          slow             fast
+=====================================  ===============  ===============  ===============
+generator rise at 1 V/ms               2.84 ns          4.03 ns          2.55 ns
+energy per event at 1.32 V             198.8 fJ         179.8 fJ         249.7 fJ
+reset level for 4.0 us at 5 nA         0.214 V          0.318 V          0.093 V
+reset settling                                          6.63 ns
+idle pixel at 70 C                                                       4.98 nA
+=====================================  ===============  ===============  ===============
+
+The rise now meets its row at every corner, and the reset levels moved 0.06 to 0.07 V toward the
+schematic's. The energy still misses 80 fJ by a factor of 2.5 to 3, because the plan's wiring row
+is not met: rst, rst_b and vin carry 7.5 to 7.8 fF each and fifteen internal nets more than 2 fF.
+Most of it is length. The three nets that cross between blocks run on lanes 6 to 10 um long in two
+channels, and a lane couples to its neighbours over its whole length (vin has 2.4 fF to vss and
+0.4 to 0.8 fF to each of five neighbouring nets). Lanes 0.4 um apart gave 16.9 and 14.4 fF on rst
+and vin, crossings at the right edge of the pixel instead of on a contact gave 12.9 and 11.0 fF,
+and lanes 0.8 um apart gave more than 0.6 um because the channels grew. Reaching 2 fF a net needs a
+drawing in the manner of a standard cell, with the pmos and nmos gates of one net on one poly line
+across a short gap and the three blocks close enough that rst and rst_b stay within a few microns.
+
+Two slips were found on the way. A poly contact on the lane nearest a row came within 0.07 um of
+that row's gate ends (Gat.b in the kit's DRC), so the outer lanes now stand 0.55 um from the rows.
+The contact stacks of two crossings on neighbouring contacts left 0.19 um of metal2 between them
+(M2.b), so a crossing now lands its via2 on the contact's own stub without a pad.

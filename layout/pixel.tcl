@@ -208,8 +208,7 @@ set crossings {
 set bias_x 0.3
 
 # Left end of every row; the strip left of it carries the vbias crossing. The rows above a
-# channel start half a contact pitch later, so that their stubs mostly face the other row's
-# stubs of the other layer.
+# channel start a little later, so that few of their stubs face a stub of the same layer.
 set row_start 0.7
 set row_shift {hs_p 0.6 g_n 0.1 mirror 0.8}
 
@@ -562,6 +561,7 @@ set col_x [tcl::mathfunc::min {*}[dict get $lane_x {h col_n}]]
 port_label col_n metal1 [expr {$col_x - 0.12}] [lane_y h col_n] 10
 
 # Two nets on one routing layer must keep the layer's spacing
+set clashes 0
 set count [llength $shapes]
 for {set i 0} {$i < $count} {incr i} {
   lassign [lindex $shapes $i] layer net ax1 ay1 ax2 ay2
@@ -573,9 +573,11 @@ for {set i 0} {$i < $count} {incr i} {
         $ay1 < $by2 + $space - 1e-6 && $by1 < $ay2 + $space - 1e-6} {
       puts "clash on $layer: $net [snap $ax1] [snap $ay1] [snap $ax2] [snap $ay2] and $onet\
         [snap $bx1] [snap $by1] [snap $bx2] [snap $by2]"
+      incr clashes
     }
   }
 }
+if {$clashes} { error "$clashes clashes between nets" }
 
 # Nothing may reach into the photodiode window
 box values ${window_x}um [snap $window_y]um [snap [expr {$window_x + 5.0}]]um [snap [expr {$window_y + 5.0}]]um
@@ -594,9 +596,6 @@ puts "pixel: pitch $pitch um, height [snap $height] um,\
   photodiode window x $window_x to [snap [expr {$window_x + 5.0}]] um,\
   y [snap $window_y] to [snap [expr {$window_y + 5.0}]] um"
 dict for {row end} $row_end { puts "row $row ends at [snap $end] um" }
-if {[info exists env(PIXEL_TERMINALS)]} {
-  foreach term $terminals { puts "terminal $term" }
-}
 save pixel
 writeall force
 gds write pixel.gds
