@@ -936,11 +936,14 @@ Most of it is length. The three nets that cross between blocks run on lanes 6 to
 channels, and a lane couples to its neighbours over its whole length (vin has 2.4 fF to vss and
 0.4 to 0.8 fF to each of five neighbouring nets). Lanes 0.4 um apart gave 16.9 and 14.4 fF on rst
 and vin, crossings at the right edge of the pixel instead of on a contact gave 12.9 and 11.0 fF,
-and lanes 0.8 um apart gave more than 0.6 um because the channels grew. Reaching 2 fF a net needs a
+and lanes 0.8 um apart gave 13.2 and 11.0 fF, no better, because the channels grew. Reaching 2 fF a net needs a
 drawing in the manner of a standard cell, with the pmos and nmos gates of one net on one poly line
 across a short gap and the three blocks close enough that rst and rst_b stay within a few microns.
 
-Two slips were found on the way. A poly contact on the lane nearest a row came within 0.07 um of
+Four slips were found on the way. A poly contact on the lane nearest a row came within 0.07 um of
 that row's gate ends (Gat.b in the kit's DRC), so the outer lanes now stand 0.55 um from the rows.
-The contact stacks of two crossings on neighbouring contacts left 0.19 um of metal2 between them
-(M2.b), so a crossing now lands its via2 on the contact's own stub without a pad.
+The metal1 from a contact to its rail stopped at the contact's centre and left it without an
+endcap (M1.c1), so it now runs 0.13 um past the centre. The mirror's rail sat in an n-well of its
+own, and LVS found its pmos bodies on a net apart from vdd, so the two vdd rails (and the two vss
+rails) are joined by a metal4 strap. The metal3 of a crossing ran over the stack that ties C_int's
+bottom plate to vss and shorted clr to vss, so the tie now moves clear of every crossing.
