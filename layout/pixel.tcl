@@ -242,7 +242,6 @@ foreach item $floorplan {
     rail {
       if {$y > 0} { set y [expr {$y + $rail_gap - 0.3}] }
       lappend rails [list [lindex $item 1] [expr {$y + 0.3}]]
-      set rail_y([llength $rails]) [expr {$y + 0.3}]
       set y [expr {$y + 0.6}]
     }
     row {
@@ -265,8 +264,6 @@ foreach item $floorplan {
     }
   }
 }
-set height [expr {$y}]
-
 proc lane_y {channel net} {
   global lanes channel_low lane_pitch lane_margin
   set index 0
@@ -318,14 +315,13 @@ foreach item $floorplan {
   set x [expr {$row_start + ([dict exists $row_shift $row] ? [dict get $row_shift $row] : 0)}]
   foreach c [dict get $rows $row] {
     set count [llength $c]
-    set left ""
     for {set i 0} {$i < $count} {incr i 2} {
       set name [lindex $c $i]
       set contacted [expr {[string index $name 0] ne "~"}]
       set net [string trimleft $name ~]
       set before [expr {$i > 0 ? [lindex $c [expr {$i - 1}] 2] : ""}]
       set after [expr {$i < $count - 1 ? [lindex $c [expr {$i + 1}] 2] : ""}]
-      set long [expr {$contacted ? 2 * $neck + $contact + 2 * ($gate_to_contact - $neck) : $shared_gap}]
+      set long [expr {$contacted ? $contact + 2 * $gate_to_contact : $shared_gap}]
       if {$before eq "" || $after eq ""} {
         set long [expr {$contacted ? $gate_to_contact + $contact + $neck : $shared_gap}]
       }
