@@ -887,7 +887,8 @@ are data in the script, chosen by hand with the help of a search outside the pro
 lanes and no two stubs of one layer crossing. C_int and the 5 x 5 um photodiode window share a band
 above the top rail, and the timer capacitor sits over the handshake's pmos row.
 
-The pixel is 20 um wide and 30.72 um tall (614.4 um², signoff's figure), against 25 um before. The
+The pixel is 20 um wide and 30.72 um tall (614.4 um², signoff's figure), against 505.4 um² and
+25.0 um before. The band that C_int and the window share adds 7.5 um of height. The
 wiring of every internal net, summed per net from the capacitors of `signoff extract
 signoff/pixel.toml pixel` (each capacitor counts for both its nets), before and after:
 
