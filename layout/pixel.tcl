@@ -96,26 +96,40 @@ proc generator {} {
     [list g_m24 clr_b {*}$switch] clr
 }
 
+# Cell-style groups: a pmos row over an nmos row with the channel between them. Columns
+# alternate diffusion {pnet nnet} and gates {pdevice ndevice}; a device is {name gate w l} and
+# "-" leaves that row empty there. A gate net on both devices of a column is one poly line.
+set cells {}
+proc cell {prow nrow args} {
+  global cells
+  dict set cells $prow [list p $nrow $args]
+  dict set cells $nrow [list n $prow $args]
+}
+
 # Pixel handshake: request latch, reset latch and the current-starved reset timer
 proc handshake {} {
   set gate {0.15 0.13}
   set wide {0.3 0.13}
   set source {0.3 0.25}
 
-  chain hs_p rst [list h_m20 rst_b {*}$wide] vdd [list h_m16 rst_g {*}$wide] rp1 [list h_m17 ack {*}$wide] \
-    rst_b [list h_m19 rst {*}$wide] ~rp2 [list h_m18 e {*}$gate] rp1
-  chain hs_p t [list h_m25 done {*}$gate] ~m2 [list h_m24 rst_b {*}$gate] ~m [list h_m23 vbias {*}$source] vdd \
-    [list h_m29 rst {*}$gate] yb
-  chain hs_p e_b [list h_m4 e {*}$gate] vdd [list h_m1 fire_b {*}$gate] ~ea [list h_m2 ack {*}$gate] e \
-    [list h_m7 done {*}$gate] ~ek1 [list h_m6 e_b {*}$gate] vdd [list h_m30 yb {*}$wide] done
-
-  chain hs_n rst [list h_m21 rst_b {*}$gate] vss [list h_m12 rst_g {*}$gate] rst_b [list h_m13 ack {*}$gate] \
-    rb [list h_m14 e {*}$gate] vss [list h_m15 rst {*}$gate] rb
-  chain hs_n t [list h_m22 rst_b {*}$gate] vss [list h_m26 t {*}$gate] yb [list h_m27 done {*}$gate] ~k \
-    [list h_m28 rst {*}$gate] vss
-  chain hs_n done [list h_m31 yb {*}$gate] vss [list h_m11 e {*}$gate] col_n
-  chain hs_n e_b [list h_m5 e {*}$gate] vss [list h_m9 fire_b {*}$gate] ~ek2 [list h_m8 e_b {*}$gate] e \
-    [list h_m3 done {*}$gate] vss [list h_m10 e {*}$gate] req_n
+  cell hs_p hs_n \
+    {vdd vss} [list [list h_m1 fire_b {*}$gate] [list h_m9 fire_b {*}$gate]] {~ea ~ek2} \
+    [list [list h_m2 ack {*}$gate] [list h_m8 e_b {*}$gate]] {e e} \
+    [list [list h_m7 done {*}$gate] [list h_m3 done {*}$gate]] {~ek1 vss} \
+    [list [list h_m6 e_b {*}$gate] [list h_m10 e {*}$gate]] {vdd req_n} {- -} {- col_n} \
+    [list - [list h_m11 e {*}$gate]] {vdd vss} \
+    [list [list h_m4 e {*}$gate] [list h_m5 e {*}$gate]] {e_b e_b} {- -} \
+    {rp1 rb} [list [list h_m18 e {*}$gate] [list h_m14 e {*}$gate]] {~rp2 vss} \
+    [list [list h_m19 rst {*}$wide] [list h_m15 rst {*}$gate]] {rst_b rb} \
+    [list [list h_m17 ack {*}$wide] [list h_m13 ack {*}$gate]] {rp1 rst_b} \
+    [list [list h_m16 rst_g {*}$wide] [list h_m12 rst_g {*}$gate]] {vdd vss} \
+    [list [list h_m20 rst_b {*}$wide] [list h_m21 rst_b {*}$gate]] {rst rst} {- -} \
+    {done done} [list [list h_m30 yb {*}$wide] [list h_m31 yb {*}$gate]] {vdd vss} \
+    [list [list h_m29 rst {*}$gate] [list h_m28 rst {*}$gate]] {yb ~k} \
+    [list - [list h_m27 done {*}$gate]] {vdd yb} \
+    [list [list h_m23 vbias {*}$source] [list h_m26 t {*}$gate]] {~m vss} \
+    [list [list h_m24 rst_b {*}$gate] [list h_m22 rst_b {*}$gate]] {~m2 t} \
+    [list [list h_m25 done {*}$gate] -] {t -}
 }
 
 integrator
@@ -124,8 +138,6 @@ handshake
 
 # Chain order and mirroring in each row, chosen so that the lanes stay short
 set arrangement {
-  hs_n {{2 3 1 0} {0 0 0 0}}
-  hs_p {{2 1 0} {0 0 0}}
   g_p {{0 1} {1 1}}
   g_n {{0 1 2 3} {1 0 0 0}}
   mirror {{0 1 2} {1 0 0}}
@@ -162,16 +174,17 @@ set floorplan {
 set lanes {
   h {
     {req_n*}
+    {col_n rb t}
     {e}
-    {rst_b e_b rb}
-    {col_n t}
-    {rst_g*}
+    {e_b yb}
+    {rst_b}
+    {done}
+    {rst}
     {fire_b}
     {ack*}
+    {rst_g*}
     {vbias*}
-    {done rp1}
-    {yb}
-    {rst}
+    {rp1}
   }
   g {
     {vreset*}
@@ -224,8 +237,17 @@ set lane_pitch 0.6
 set lane_margin 0.55
 
 proc row_height {row} {
-  global rows
+  global rows cells
   set height 0.3
+  if {[dict exists $cells $row]} {
+    lassign [dict get $cells $row] type - columns
+    set side [expr {$type eq "p" ? 0 : 1}]
+    foreach {- g} $columns {
+      set device [lindex $g $side]
+      if {$device ni {- ""}} { set height [expr {max($height, [lindex $device 2])}] }
+    }
+    return $height
+  }
   foreach c [dict get $rows $row] {
     foreach {- g} $c {
       if {$g ne ""} { set height [expr {max($height, [lindex $g 2])}] }
@@ -305,6 +327,7 @@ set row_end {}
 foreach item $floorplan {
   if {[lindex $item 0] ne "row"} continue
   set row [lindex $item 1]
+  if {[dict exists $cells $row]} continue
   lassign [dict get $row_info $row] type side channel low height edge
   set center [expr {$low + $height / 2.0}]
   set facing [expr {$side eq "up" ? 1 : -1}]
@@ -361,11 +384,155 @@ foreach item $floorplan {
   if {$x - 0.25 > $pitch - 0.3} { error "row $row ends at [expr {$x - 0.25}] um, past the pitch" }
 }
 
+# Cell-style groups. Diffusion columns are 0.44 um, so that a contact sits 0.14 um from the
+# gates on both sides; a gate column is as long as its longer gate.
+set diffusion_column [expr {$contact + 2 * $gate_to_contact}]
+set cell_start {hs_p 3.85}
+set lane_x {}
+dict for {prow info} $cells {
+  lassign $info type nrow columns
+  if {$type ne "p"} continue
+  set starts {}
+  set x [dict get $cell_start $prow]
+  set count [llength $columns]
+  for {set i 0} {$i < $count} {incr i} {
+    set column [lindex $columns $i]
+    if {$i % 2 == 0} {
+      set long $diffusion_column
+    } else {
+      set long 0.13
+      foreach device $column {
+        if {$device ne "-"} { set long [expr {max($long, [lindex $device 3])}] }
+      }
+    }
+    lappend starts [list $x [expr {$x + $long}]]
+    set x [expr {$x + $long}]
+  }
+  dict set row_end $prow $x
+  dict set row_end $nrow $x
+  if {$x > $pitch - 0.3} { error "cell $prow ends at $x um, past the pitch" }
+
+  # Diffusion, gates and contacts, row by row
+  foreach row [list $prow $nrow] side {0 1} {
+    lassign [dict get $row_info $row] type - channel low height
+    set center [expr {$low + $height / 2.0}]
+    set facing [expr {$type eq "p" ? -1 : 1}]
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set fet [expr {$type eq "n" ? "nmos" : "pmos"}]
+    set cont [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+    set rail [expr {$type eq "p" ? $low + $height + $rail_gap : $low - $rail_gap}]
+    set entries [lmap column $columns {lindex $column $side}]
+    for {set i 0} {$i < $count} {incr i} {
+      set entry [lindex $entries $i]
+      if {$entry eq "-"} continue
+      lassign [lindex $starts $i] x1 x2
+      set middle [expr {($x1 + $x2) / 2.0}]
+      if {$i % 2 == 1} {
+        lassign $entry device gate w l
+        rect $diff $x1 [expr {$center - $w / 2.0}] $x2 [expr {$center + $w / 2.0}]
+        rect $fet [expr {$middle - $l / 2.0}] [expr {$center - $w / 2.0}] [expr {$middle + $l / 2.0}] [expr {$center + $w / 2.0}]
+        continue
+      }
+      set contacted [expr {[string index $entry 0] ne "~"}]
+      set net [string trimleft $entry ~]
+
+      # Each side ends at a gate, runs on through an empty gate column to the same net, or stops
+      set ends {}
+      set widths {}
+      foreach step {-1 1} {
+        set gate [lindex $entries [expr {$i + $step}]]
+        set next [lindex $entries [expr {$i + 2 * $step}]]
+        if {$gate ne "" && $gate ne "-"} {
+          lappend ends device
+          lappend widths [lindex $gate 2]
+        } elseif {$gate eq "-" && $next ne "" && $next eq $entry} {
+          lappend ends through
+          lappend widths $height
+        } else {
+          lappend ends stop
+          lappend widths 0
+        }
+      }
+      set region_height [expr {$contacted ? $height : max(0, [lindex $widths 0], [lindex $widths 1])}]
+      set left [expr {$middle - $contact / 2.0 - $neck}]
+      set right [expr {$middle + $contact / 2.0 + $neck}]
+      switch [lindex $ends 0] {
+        device {
+          set w [lindex $widths 0]
+          rect $diff $x1 [expr {$center - $w / 2.0}] [expr {$x1 + $neck}] [expr {$center + $w / 2.0}]
+          set left [expr {$x1 + $neck}]
+        }
+        through {
+          set left [lindex $starts [expr {$i - 1}] 0]
+        }
+      }
+      switch [lindex $ends 1] {
+        device {
+          set w [lindex $widths 1]
+          rect $diff [expr {$x2 - $neck}] [expr {$center - $w / 2.0}] $x2 [expr {$center + $w / 2.0}]
+          set right [expr {$x2 - $neck}]
+        }
+        through {
+          set right [lindex $starts [expr {$i + 1}] 1]
+        }
+      }
+      rect $diff $left [expr {$center - $region_height / 2.0}] $right [expr {$center + $region_height / 2.0}]
+      if {!$contacted} continue
+      square $cont $middle $center $contact
+      if {[rail_net $net]} {
+        wire metal1 $net [expr {$middle - 0.13}] [expr {$center + $facing * 0.13}] [expr {$middle + 0.13}] $rail
+        continue
+      }
+      lappend terminals [list $row cell $net $middle $center 0 0]
+      pad metal1 $net $middle $center 0.26 0.36
+      square via1 $middle $center 0.2
+      set ly [lane_y $channel $net]
+      dict lappend lane_x [list $channel $net] $middle
+      set other [lindex $columns $i [expr {1 - $side}]]
+      if {$other eq $net && $type eq "p"} {
+        # Both rows hold this net here: one metal2 line joins the two contacts
+        lassign [dict get $row_info $nrow] - - - nlow nheight
+        set far [expr {$nlow + $nheight / 2.0}]
+        wire metal2 $net [expr {$middle - 0.1}] [expr {$far - 0.145}] [expr {$middle + 0.1}] [expr {$center + 0.145}]
+      } elseif {$other ne $net} {
+        wire metal2 $net [expr {$middle - 0.1}] [expr {$center - $facing * 0.145}] [expr {$middle + 0.1}] [expr {$ly + $facing * 0.145}]
+      }
+      if {$type eq "p" || $other ne $net} { square via1 $middle $ly 0.2 }
+    }
+  }
+
+  # Gates: one poly line when both devices of a column share their gate net, else a stub each
+  lassign [dict get $row_info $prow] - - channel plow pheight
+  lassign [dict get $row_info $nrow] - - - nlow nheight
+  set pcenter [expr {$plow + $pheight / 2.0}]
+  set ncenter [expr {$nlow + $nheight / 2.0}]
+  for {set i 1} {$i < $count} {incr i 2} {
+    lassign [lindex $columns $i] pdevice ndevice
+    lassign [lindex $starts $i] x1 x2
+    set middle [expr {($x1 + $x2) / 2.0}]
+    set nets {}
+    foreach device [list $pdevice $ndevice] center [list $pcenter $ncenter] facing {-1 1} {
+      if {$device eq "-"} continue
+      lassign $device name gate w l
+      set reach [expr {$w / 2.0 + 0.18}]
+      rect poly [expr {$middle - $l / 2.0}] [expr {$center - $reach}] [expr {$middle + $l / 2.0}] [expr {$center + $reach}]
+      set ly [lane_y $channel $gate]
+      wire poly $gate [expr {$middle - 0.065}] [expr {$center + $facing * $reach}] [expr {$middle + 0.065}] $ly
+      if {$gate ni $nets} {
+        lappend nets $gate
+        pad poly $gate $middle $ly 0.3 0.3
+        square polycont $middle $ly 0.16
+        dict lappend lane_x [list $channel $gate] $middle
+      }
+    }
+  }
+}
+
 # Terminals: rail nets straight to their rail, the others up a stub to their lane.
 # Diffusion stubs are metal2 from a via1 on the contact, gate stubs are poly.
-set lane_x {}
 foreach term $terminals {
   lassign $term row kind net x y l device
+  if {$kind eq "cell"} continue
   lassign [dict get $row_info $row] type side channel low height edge
   set facing [expr {$side eq "up" ? 1 : -1}]
   set rail [expr {$side eq "up" ? $low - $rail_gap : $low + $height + $rail_gap}]
@@ -403,7 +570,7 @@ proc first_contact {row net} {
   global terminals
   foreach term $terminals {
     lassign $term r kind n x y
-    if {$r eq $row && $kind eq "diffusion" && $n eq $net} { return [list $x $y] }
+    if {$r eq $row && $kind in {diffusion cell} && $n eq $net} { return [list $x $y] }
   }
   error "no contact of $net in row $row"
 }
@@ -441,8 +608,8 @@ set height [expr {$cint_y + 3.31 + 0.15}]
 
 # Timer capacitor above the handshake's pmos row
 lassign [first_contact hs_p t] t_x timer_y
-set timer_x [expr {$t_x + 2.4}]
-set timer_strap_x [expr {$timer_x + 1.6}]
+set timer_x [expr {$t_x - 2.4}]
+set timer_strap_x [expr {$timer_x - 1.6}]
 
 # Lanes
 dict for {key xs} $lane_x {
@@ -508,13 +675,13 @@ rect metal5 [expr {$timer_x - 1.17}] [expr {$timer_y - 1.175}] \
   [expr {$timer_x + 1.17}] [expr {$timer_y + 1.175}]
 rect mimcc [expr {$timer_x - 0.57}] [expr {$timer_y - 0.5725}] \
   [expr {$timer_x + 0.57}] [expr {$timer_y + 0.5725}]
-rect metal6 [expr {$t_x - 0.63}] [expr {$timer_y - 0.82}] [expr {$timer_x + 0.82}] [expr {$timer_y + 0.82}]
+rect metal6 [expr {$timer_x - 0.82}] [expr {$timer_y - 0.82}] [expr {$t_x + 0.63}] [expr {$timer_y + 0.82}]
 square via5 $t_x $timer_y 0.62
 square via4 $t_x $timer_y 0.2
 stack t $t_x $timer_y
 pad metal4 t $t_x $timer_y 0.38 0.38
 set vss_bottom [lindex $rails 0 1]
-rect metal5 [expr {$timer_x + 1.17}] [expr {$timer_y - 0.2}] [expr {$timer_strap_x + 0.145}] [expr {$timer_y + 0.2}]
+rect metal5 [expr {$timer_strap_x - 0.145}] [expr {$timer_y - 0.2}] [expr {$timer_x - 1.17}] [expr {$timer_y + 0.2}]
 square via4 $timer_strap_x $timer_y 0.2
 stack vss $timer_strap_x $vss_bottom
 wire metal4 vss [expr {$timer_strap_x - 0.1}] [expr {$vss_bottom - 0.145}] \
