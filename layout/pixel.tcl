@@ -173,18 +173,13 @@ set floorplan {
 # run the whole pitch so that neighbours abut.
 set lanes {
   h {
-    {req_n*}
-    {col_n rb t}
+    {col_n rb}
     {e}
-    {e_b yb}
     {rst_b}
+    {e_b yb rp1}
     {done}
     {rst}
-    {fire_b}
-    {ack*}
-    {rst_g*}
-    {vbias*}
-    {rp1}
+    {fire_b t}
   }
   g {
     {vreset*}
@@ -236,6 +231,15 @@ set lane_pitch 0.6
 # The outer lanes keep their gate contacts clear of the facing row's gate ends
 set lane_margin 0.55
 
+# Row lines that run beside a cell-style row, on its rail side, nearest first. Their gates reach
+# them in poly, and the row's rail contacts go up to the rail in metal2 across them.
+set row_lines {hs_p {ack rst_g vbias} hs_n {req_n}}
+proc line_band {row} {
+  global row_lines lane_margin lane_pitch rail_gap
+  if {![dict exists $row_lines $row]} { return 0 }
+  expr {$lane_margin + $lane_pitch * ([llength [dict get $row_lines $row]] - 1) + 0.65 - $rail_gap}
+}
+
 proc row_height {row} {
   global rows cells
   set height 0.3
@@ -270,7 +274,7 @@ foreach item $floorplan {
       lassign $item - row type side channel
       set height [row_height $row]
       if {$side eq "up"} {
-        set low [expr {$y - 0.3 + $rail_gap}]
+        set low [expr {$y - 0.3 + $rail_gap + [line_band $row]}]
         set edge [expr {$low + $height}]
       } else {
         set low $y
@@ -278,6 +282,7 @@ foreach item $floorplan {
       }
       dict set row_info $row [list $type $side $channel $low $height $edge]
       set y [expr {$low + $height}]
+      if {$side eq "down"} { set y [expr {$y + [line_band $row]}] }
     }
     channel {
       set channel [lindex $item 1]
@@ -286,8 +291,20 @@ foreach item $floorplan {
     }
   }
 }
+set line_y {}
+dict for {row nets} $row_lines {
+  lassign [dict get $row_info $row] type side channel low height
+  set step [expr {$side eq "up" ? -$lane_pitch : $lane_pitch}]
+  set y [expr {$side eq "up" ? $low - $lane_margin : $low + $height + $lane_margin}]
+  foreach net $nets {
+    dict set line_y [list $channel $net] $y
+    set y [expr {$y + $step}]
+  }
+}
+
 proc lane_y {channel net} {
-  global lanes channel_low lane_pitch lane_margin
+  global lanes channel_low lane_pitch lane_margin line_y
+  if {[dict exists $line_y [list $channel $net]]} { return [dict get $line_y [list $channel $net]] }
   set index 0
   foreach lane [dict get $lanes $channel] {
     foreach name $lane {
@@ -387,7 +404,7 @@ foreach item $floorplan {
 # Cell-style groups. Diffusion columns are 0.44 um, so that a contact sits 0.14 um from the
 # gates on both sides; a gate column is as long as its longer gate.
 set diffusion_column [expr {$contact + 2 * $gate_to_contact}]
-set cell_start {hs_p 3.85}
+set cell_start {hs_p 5.0}
 set lane_x {}
 dict for {prow info} $cells {
   lassign $info type nrow columns
@@ -420,7 +437,8 @@ dict for {prow info} $cells {
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set fet [expr {$type eq "n" ? "nmos" : "pmos"}]
     set cont [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
-    set rail [expr {$type eq "p" ? $low + $height + $rail_gap : $low - $rail_gap}]
+    set band [expr {$rail_gap + [line_band $row]}]
+    set rail [expr {$type eq "p" ? $low + $height + $band : $low - $band}]
     set entries [lmap column $columns {lindex $column $side}]
     for {set i 0} {$i < $count} {incr i} {
       set entry [lindex $entries $i]
@@ -479,8 +497,19 @@ dict for {prow info} $cells {
       rect $diff $left [expr {$center - $region_height / 2.0}] $right [expr {$center + $region_height / 2.0}]
       if {!$contacted} continue
       square $cont $middle $center $contact
+      if {[rail_net $net] && [dict exists $row_lines $row]} {
+        pad metal1 $net $middle $center 0.26 0.36
+        square via1 $middle $center 0.2
+        wire metal2 $net [expr {$middle - 0.1}] [expr {$center + $facing * 0.145}] [expr {$middle + 0.1}] [expr {$rail - $facing * 0.145}]
+        square via1 $middle $rail 0.2
+        continue
+      }
       if {[rail_net $net]} {
         wire metal1 $net [expr {$middle - 0.13}] [expr {$center + $facing * 0.13}] [expr {$middle + 0.13}] $rail
+        continue
+      }
+      if {[dict exists $line_y [list $channel $net]]} {
+        wire metal1 $net [expr {$middle - 0.13}] [expr {$center + $facing * 0.13}] [expr {$middle + 0.13}] [lane_y $channel $net]
         continue
       }
       lappend terminals [list $row cell $net $middle $center 0 0]
@@ -517,12 +546,13 @@ dict for {prow info} $cells {
       set reach [expr {$w / 2.0 + 0.18}]
       rect poly [expr {$middle - $l / 2.0}] [expr {$center - $reach}] [expr {$middle + $l / 2.0}] [expr {$center + $reach}]
       set ly [lane_y $channel $gate]
-      wire poly $gate [expr {$middle - 0.065}] [expr {$center + $facing * $reach}] [expr {$middle + 0.065}] $ly
+      set toward [expr {$ly > $center ? 1 : -1}]
+      wire poly $gate [expr {$middle - 0.065}] [expr {$center + $toward * $reach}] [expr {$middle + 0.065}] $ly
       if {$gate ni $nets} {
         lappend nets $gate
         pad poly $gate $middle $ly 0.3 0.3
         square polycont $middle $ly 0.16
-        dict lappend lane_x [list $channel $gate] $middle
+        if {![dict exists $line_y [list $channel $gate]]} { dict lappend lane_x [list $channel $gate] $middle }
       }
     }
   }
@@ -610,6 +640,12 @@ set height [expr {$cint_y + 3.31 + 0.15}]
 lassign [first_contact hs_p t] t_x timer_y
 set timer_x [expr {$t_x - 2.4}]
 set timer_strap_x [expr {$timer_x - 1.6}]
+
+# Row lines beside the cell-style rows
+dict for {key y} $line_y {
+  set net [lindex $key 1]
+  wire metal1 $net 0 [expr {$y - 0.105}] $pitch [expr {$y + 0.105}]
+}
 
 # Lanes
 dict for {key xs} $lane_x {
