@@ -9,7 +9,7 @@ CROSSINGS_LOG ?= $(CROSSINGS_OUT).log
 
 .PHONY: crossings
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p $(dir $(CROSSINGS_LOG))
 	set -o pipefail; signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 2 --out $(CROSSINGS_OUT) 2>&1 \
 	| tee $(CROSSINGS_LOG)
