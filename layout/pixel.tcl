@@ -56,8 +56,9 @@ proc integrator {} {
   set switch_w 0.3
   set dummy_w 0.15
   set l 0.13
-  chain g_n node [list i_m3 rst_b $dummy_w $l] node [list i_m1 rst $switch_w $l] mid \
-    [list i_m2 rst $switch_w $l] vreset [list i_m4 rst_b $dummy_w $l] mid
+  cell g_p g_n \
+    {- mid} [list - [list i_m4 rst_b $dummy_w $l]] {- vreset} [list - [list i_m2 rst $switch_w $l]] {- mid} \
+    [list - [list i_m1 rst $switch_w $l]] {- node} [list - [list i_m3 rst_b $dummy_w $l]] {- node}
 }
 
 # Event generator. The input device and the mirror keep one orientation and a dummy on each
@@ -83,17 +84,19 @@ proc generator {} {
     [list g_m5 top {*}$mirror] vdd [list g_m6 top {*}$mirror] ~fb [list g_m7 clr {*}$switch] join
   chain mirror vdd [list g_m6_dummy_right vdd {*}$mirror] vdd
 
-  # Comparator, finisher and output
-  chain g_p vin [list g_m15 join_g {*}$finisher] ~fin [list g_m25 join_g {*}$finisher] ~fin2 \
-    [list g_m14 rst {*}$switch] vdd [list g_m10 rst_b {*}$switch] ~jr [list g_m11 vin {*}$switch] \
-    join_g [list g_m9 vbias {*}$pullup] vdd
-  chain g_p fire_b [list g_m17 vin {*}$switch] vdd [list g_m20 vin {*}$switch] clr_b \
-    [list g_m19 rst {*}$switch] vdd [list g_m23 clr_b {*}$switch] clr
-  chain g_n node [list g_m12 join_g {*}$switch] join [list g_m13 clr_b {*}$switch] vin \
-    [list g_m16 clr {*}$clear] vss
-  chain g_n join_g [list g_m18 vin {*}$switch] fire_b
-  chain g_n clr_b [list g_m21 rst {*}$switch] ~cn [list g_m22 vin {*}$switch] vss \
-    [list g_m24 clr_b {*}$switch] clr
+  # Comparator and finisher, then the output and clear gates
+  cell g_p g_n \
+    {vin -} [list [list g_m15 join_g {*}$finisher] -] {~fin node} \
+    [list [list g_m25 join_g {*}$finisher] [list g_m12 join_g {*}$switch]] {~fin2 ~join} \
+    [list [list g_m14 rst {*}$switch] -] {vdd join} \
+    [list [list g_m10 rst_b {*}$switch] [list g_m13 clr_b {*}$switch]] {~jr vin} \
+    [list [list g_m11 vin {*}$switch] [list g_m16 clr {*}$clear]] {join_g vss} \
+    [list [list g_m9 vbias {*}$pullup] -] {vdd -}
+  cell g_p g_n \
+    {fire_b fire_b} [list [list g_m17 vin {*}$switch] [list g_m18 vin {*}$switch]] {vdd join_g} {- -} \
+    {vdd vss} [list [list g_m20 vin {*}$switch] [list g_m22 vin {*}$switch]] {clr_b ~cn} \
+    [list [list g_m19 rst {*}$switch] [list g_m21 rst {*}$switch]] {vdd clr_b} \
+    [list [list g_m23 clr_b {*}$switch] -] {clr vss} [list - [list g_m24 clr_b {*}$switch]] {- clr}
 }
 
 # Cell-style groups: a pmos row over an nmos row with the channel between them. Columns
@@ -102,8 +105,23 @@ proc generator {} {
 set cells {}
 proc cell {prow nrow args} {
   global cells
-  dict set cells $prow [list p $nrow $args]
-  dict set cells $nrow [list n $prow $args]
+  set columns $args
+
+  # A later call continues the rows. Its first diffusion column merges with the last one when
+  # each row is empty in one of them, else an empty gate column breaks both rows.
+  if {[dict exists $cells $prow]} {
+    set before [lindex [dict get $cells $prow] 2]
+    lassign [lindex $before end] p1 n1
+    lassign [lindex $columns 0] p2 n2
+    if {($p1 eq "-" || $p2 eq "-") && ($n1 eq "-" || $n2 eq "-")} {
+      set merged [list [expr {$p1 eq "-" ? $p2 : $p1}] [expr {$n1 eq "-" ? $n2 : $n1}]]
+      set columns [list {*}[lrange $before 0 end-1] $merged {*}[lrange $columns 1 end]]
+    } else {
+      set columns [list {*}$before {- -} {*}$columns]
+    }
+  }
+  dict set cells $prow [list p $nrow $columns]
+  dict set cells $nrow [list n $prow $columns]
 }
 
 # Pixel handshake: request latch, reset latch and the current-starved reset timer
@@ -138,8 +156,6 @@ handshake
 
 # Chain order and mirroring in each row, chosen so that the lanes stay short
 set arrangement {
-  g_p {{0 1} {1 1}}
-  g_n {{0 1 2 3} {1 0 0 0}}
   mirror {{0 1 2} {1 0 0}}
 }
 dict for {row plan} $arrangement {
@@ -182,14 +198,15 @@ set lanes {
     {fire_b t}
   }
   g {
-    {vreset*}
-    {fire_b vbias}
-    {join_g mid}
-    {node vin}
+    {mid vbias}
+    {join_g}
+    {vin}
+    {clr}
     {rst_b}
-    {join clr}
-    {clr_b}
     {rst}
+    {join}
+    {fire_b node}
+    {clr_b}
   }
   m {
     {vsource*}
@@ -213,7 +230,8 @@ set crossings {
   clr g_n m
   join g_n m
 }
-set bias_x 0.3
+# The vbias crossing runs beside the generator's pull-up gate, inside its long column
+set bias_offset -1.0
 
 # Left end of every row; the strip left of it carries the vbias crossing. The rows above a
 # channel start a little later, so that few of their stubs face a stub of the same layer.
@@ -233,7 +251,7 @@ set lane_margin 0.55
 
 # Row lines that run beside a cell-style row, on its rail side, nearest first. Their gates reach
 # them in poly, and the row's rail contacts go up to the rail in metal2 across them.
-set row_lines {hs_p {ack rst_g vbias} hs_n {req_n}}
+set row_lines {hs_p {ack rst_g vbias} hs_n {req_n} g_n {vreset}}
 proc line_band {row} {
   global row_lines lane_margin lane_pitch rail_gap
   if {![dict exists $row_lines $row]} { return 0 }
@@ -404,7 +422,8 @@ foreach item $floorplan {
 # Cell-style groups. Diffusion columns are 0.44 um, so that a contact sits 0.14 um from the
 # gates on both sides; a gate column is as long as its longer gate.
 set diffusion_column [expr {$contact + 2 * $gate_to_contact}]
-set cell_start {hs_p 5.0}
+set cell_start {hs_p 3.2 g_p 1.95}
+set gate_x {}
 set lane_x {}
 dict for {prow info} $cells {
   lassign $info type nrow columns
@@ -431,14 +450,14 @@ dict for {prow info} $cells {
 
   # Diffusion, gates and contacts, row by row
   foreach row [list $prow $nrow] side {0 1} {
-    lassign [dict get $row_info $row] type - channel low height
+    lassign [dict get $row_info $row] type rowside channel low height
     set center [expr {$low + $height / 2.0}]
-    set facing [expr {$type eq "p" ? -1 : 1}]
+    set facing [expr {$rowside eq "up" ? 1 : -1}]
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set fet [expr {$type eq "n" ? "nmos" : "pmos"}]
     set cont [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
     set band [expr {$rail_gap + [line_band $row]}]
-    set rail [expr {$type eq "p" ? $low + $height + $band : $low - $band}]
+    set rail [expr {$rowside eq "up" ? $low - $band : $low + $height + $band}]
     set entries [lmap column $columns {lindex $column $side}]
     for {set i 0} {$i < $count} {incr i} {
       set entry [lindex $entries $i]
@@ -463,7 +482,7 @@ dict for {prow info} $cells {
         if {$gate ne "" && $gate ne "-"} {
           lappend ends device
           lappend widths [lindex $gate 2]
-        } elseif {$gate eq "-" && $next ne "" && $next eq $entry} {
+        } elseif {$gate eq "-" && $next ni {"" -} && [string trimleft $next ~] eq $net} {
           lappend ends through
           lappend widths $height
         } else {
@@ -522,7 +541,7 @@ dict for {prow info} $cells {
         # Both rows hold this net here: one metal2 line joins the two contacts
         lassign [dict get $row_info $nrow] - - - nlow nheight
         set far [expr {$nlow + $nheight / 2.0}]
-        wire metal2 $net [expr {$middle - 0.1}] [expr {$far - 0.145}] [expr {$middle + 0.1}] [expr {$center + 0.145}]
+        wire metal2 $net [expr {$middle - 0.1}] [expr {min($far, $center) - 0.145}] [expr {$middle + 0.1}] [expr {max($far, $center) + 0.145}]
       } elseif {$other ne $net} {
         wire metal2 $net [expr {$middle - 0.1}] [expr {$center - $facing * 0.145}] [expr {$middle + 0.1}] [expr {$ly + $facing * 0.145}]
       }
@@ -539,6 +558,9 @@ dict for {prow info} $cells {
     lassign [lindex $columns $i] pdevice ndevice
     lassign [lindex $starts $i] x1 x2
     set middle [expr {($x1 + $x2) / 2.0}]
+    foreach device [list $pdevice $ndevice] {
+      if {$device ne "-"} { dict set gate_x [lindex $device 0] $middle }
+    }
     set nets {}
     foreach device [list $pdevice $ndevice] center [list $pcenter $ncenter] facing {-1 1} {
       if {$device eq "-"} continue
@@ -619,6 +641,7 @@ foreach {net row far} $crossings {
   lappend crossing_x $cx
   wire metal3 $net [expr {$cx - 0.1}] [expr {min($cy, $ly) - 0.145}] [expr {$cx + 0.1}] [expr {max($cy, $ly) + 0.145}]
 }
+set bias_x [expr {[dict get $gate_x g_m9] + $bias_offset}]
 foreach channel {h g} {
   set ly [lane_y $channel vbias]
   dict lappend lane_x [list $channel vbias] $bias_x
