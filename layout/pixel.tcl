@@ -424,6 +424,7 @@ foreach item $floorplan {
 set diffusion_column [expr {$contact + 2 * $gate_to_contact}]
 set cell_start {hs_p 3.2 g_p 1.95}
 set gate_x {}
+set rail_via_x {}
 set lane_x {}
 dict for {prow info} $cells {
   lassign $info type nrow columns
@@ -521,6 +522,7 @@ dict for {prow info} $cells {
         square via1 $middle $center 0.2
         wire metal2 $net [expr {$middle - 0.1}] [expr {$center + $facing * 0.145}] [expr {$middle + 0.1}] [expr {$rail - $facing * 0.145}]
         square via1 $middle $rail 0.2
+        lappend rail_via_x $middle
         continue
       }
       if {[rail_net $net]} {
@@ -716,7 +718,7 @@ rect metal6 [expr {$node_x - 0.63}] [expr {$cint_y - 0.82}] [expr {$cint_x - 2.4
 # the vss via4 of each capacitor sits on a metal5 tab.
 set vss_middle [lindex $rails 2 1]
 set cint_tab_x [expr {$cint_x + 1.93}]
-while {[lsearch -exact [lmap x $crossing_x {expr {abs($x - $cint_tab_x) < 0.6}}] 1] >= 0} {
+while {[lsearch -exact [lmap x [concat $crossing_x $rail_via_x] {expr {abs($x - $cint_tab_x) < 0.6}}] 1] >= 0} {
   set cint_tab_x [expr {$cint_tab_x - 0.3}]
 }
 set cint_tab_y [expr {$cint_y - 3.62}]
