@@ -18,7 +18,10 @@ proc rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
+set via1_centres {}
 proc square {layer x y size} {
+  global via1_centres
+  if {$layer eq "via1"} { lappend via1_centres [list $x $y] }
   set h [expr {$size / 2.0}]
   rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
@@ -231,7 +234,7 @@ set crossings {
   join g_n m
 }
 # The vbias crossing runs beside the generator's pull-up gate, inside its long column
-set bias_offset -1.0
+set bias_offset -1.2
 
 # Left end of every row; the strip left of it carries the vbias crossing. The rows above a
 # channel start a little later, so that few of their stubs face a stub of the same layer.
@@ -422,9 +425,9 @@ foreach item $floorplan {
 # Cell-style groups. Diffusion columns are 0.44 um, so that a contact sits 0.14 um from the
 # gates on both sides; a gate column is as long as its longer gate.
 set diffusion_column [expr {$contact + 2 * $gate_to_contact}]
-set cell_start {hs_p 3.2 g_p 1.95}
+set cell_start {hs_p 4.1 g_p 2.88}
 set gate_x {}
-set rail_via_x {}
+set rail_vias {}
 set lane_x {}
 dict for {prow info} $cells {
   lassign $info type nrow columns
@@ -522,7 +525,7 @@ dict for {prow info} $cells {
         square via1 $middle $center 0.2
         wire metal2 $net [expr {$middle - 0.1}] [expr {$center + $facing * 0.145}] [expr {$middle + 0.1}] [expr {$rail - $facing * 0.145}]
         square via1 $middle $rail 0.2
-        lappend rail_via_x $middle
+        lappend rail_vias [list $middle $rail]
         continue
       }
       if {[rail_net $net]} {
@@ -718,7 +721,12 @@ rect metal6 [expr {$node_x - 0.63}] [expr {$cint_y - 0.82}] [expr {$cint_x - 2.4
 # the vss via4 of each capacitor sits on a metal5 tab.
 set vss_middle [lindex $rails 2 1]
 set cint_tab_x [expr {$cint_x + 1.93}]
-while {[lsearch -exact [lmap x [concat $crossing_x $rail_via_x] {expr {abs($x - $cint_tab_x) < 0.6}}] 1] >= 0} {
+set tab_keepout $crossing_x
+foreach via $rail_vias {
+  lassign $via x y
+  if {abs($y - $vss_middle) < 0.01} { lappend tab_keepout $x }
+}
+while {[lsearch -exact [lmap x $tab_keepout {expr {abs($x - $cint_tab_x) < 0.6}}] 1] >= 0} {
   set cint_tab_x [expr {$cint_tab_x - 0.3}]
 }
 set cint_tab_y [expr {$cint_y - 3.62}]
@@ -797,6 +805,20 @@ for {set i 0} {$i < $count} {incr i} {
         $ay1 < $by2 + $space - 1e-6 && $by1 < $ay2 + $space - 1e-6} {
       puts "clash on $layer: $net [snap $ax1] [snap $ay1] [snap $ax2] [snap $ay2] and $onet\
         [snap $bx1] [snap $by1] [snap $bx2] [snap $by2]"
+      incr clashes
+    }
+  }
+}
+# Vias of one net must keep the via spacing too (V1.b, 0.22 um)
+set count [llength $via1_centres]
+for {set i 0} {$i < $count} {incr i} {
+  lassign [lindex $via1_centres $i] ax ay
+  for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+    lassign [lindex $via1_centres $j] bx by
+    set dx [expr {abs($ax - $bx)}]
+    set dy [expr {abs($ay - $by)}]
+    if {$dx < 0.42 - 1e-6 && $dy < 0.42 - 1e-6 && ($dx > 1e-6 || $dy > 1e-6)} {
+      puts "clash on via1: [snap $ax] [snap $ay] and [snap $bx] [snap $by]"
       incr clashes
     }
   }
