@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # GDS, PNG and image size in pixels, kept near the cells' aspect ratios
 PLOTS = [
-    ("pixel.gds", "pixel_layout.png", 760, 1167),
-    ("pixel_row.gds", "pixel_row_layout.png", 1600, 262),
+    ("pixel.gds", "pixel_layout.png", 760, 1213),
+    ("pixel_row.gds", "pixel_row_layout.png", 1600, 272),
 ]
 
 
