@@ -948,3 +948,94 @@ endcap (M1.c1), so it now runs 0.13 um past the centre. The mirror's rail sat in
 own, and LVS found its pmos bodies on a net apart from vdd, so the two vdd rails (and the two vss
 rails) are joined by a metal4 strap. The metal3 of a crossing ran over the stack that ties C_int's
 bottom plate to vss and shorted clr to vss, so the tie now moves clear of every crossing.
+
+Cell-style groups in the pixel
+------------------------------
+
+The handshake, the generator's comparator and clear gates and the integrator are drawn in the manner
+of a standard cell. Each of the two groups is a pmos row and an nmos row facing one channel, and its
+procedure lists the devices as columns. A diffusion column names the net of each row at that place,
+and a gate column names the device of each row, with "-" where a row is empty. When both devices of
+a gate column have the same gate net, one poly line runs across the channel, and when both rows hold
+the same net in a diffusion column, one metal2 line joins the two contacts. The columns follow an
+Euler path through each static gate, found by hand, so that a gate's pmos and nmos share a column
+and the devices of a net sit side by side. The reset latch, for example, has the gate columns rst_b,
+rst_g, ack, rst and e, and between them the diffusions rst, vdd/vss, rp1/rst_b, rst_b/rb, rp2/vss
+and rp1/rb (pmos/nmos). A second call of `cell` on the same rows continues them, so the integrator,
+the comparator and the output gates each stay a procedure or a call of their own, with the sizes at
+the top of the procedure. A resize or a new handshake touches its own procedure, and the channel's
+lane list only when a net is added.
+
+The row lines that the handshake's gates use (ack, rst_g, vbias) run beside its pmos row, req_n
+beside its nmos row and vreset beside the generator's nmos row, and their gates reach them in poly.
+The rail contacts of those rows go up to the rail in metal2 across the lines. This takes four lanes
+out of the handshake's channel, which shortens every poly line and metal2 joint that crosses it. The
+input device and the mirror keep their chains, dummies and one gate orientation, and the three
+channels, the metal3 crossings and C_int above the top rail stay as in the compact drawing.
+
+The pixel is 20 x 31.92 um (638.4 um², signoff's figure), against 30.72 um before, because the
+generator's channel now holds nine lanes and the vreset line. The wiring of every internal net from
+`signoff extract signoff/pixel.toml pixel`, summed per net, for the compact drawing and the
+cell-style one:
+
+==========  ==========  ==========  ==========  ==========  ==========
+net         compact     cell-style  net         compact     cell-style
+==========  ==========  ==========  ==========  ==========  ==========
+rst         7.76 fF     7.51 fF     e_b         3.20 fF     2.34 fF
+rst_b       7.73 fF     6.30 fF     t           2.96 fF     2.28 fF
+vin         7.51 fF     7.48 fF     join        2.92 fF     2.06 fF
+fire_b      5.78 fF     3.98 fF     top         2.73 fF     2.71 fF
+e           5.33 fF     2.57 fF     mid         2.17 fF     1.15 fF
+join_g      5.10 fF     5.15 fF     xs          1.55 fF     1.33 fF
+done        5.08 fF     4.44 fF     rp1         1.43 fF     1.83 fF
+clr         4.97 fF     5.42 fF     x           1.19 fF     1.14 fF
+clr_b       3.45 fF     2.87 fF     rb          0.97 fF     0.79 fF
+yb          3.39 fF     1.94 fF     all 31      75.3 fF     63.4 fF
+==========  ==========  ==========  ==========  ==========  ==========
+
+The twelve nets without a contact (ea, ek1, ek2, rp2, m, m2, k, jr, fin, fin2, cn, fb) stay at 0.02
+fF or less. Counted once, the pixel's capacitors come to 72.8 fF (73.6 before). Four of the row
+lines carry more than before, since they now run beside the rows and the gates' poly reaches up to
+them: vbias 6.92 fF (5.70), rst_g 4.81 (3.71), req_n 4.52 (3.17) and vreset 4.48 (3.88). The other
+ports carry less or the same: ack 4.09 fF (5.05), node 3.13 (3.90), vsource 2.95 (2.95) and col_n
+0.32 (0.86).
+
+`signoff run signoff/pixel.toml -j 2` on the drawing passes DRC, LVS and the planted mirror dummy
+fault (about 4 minutes, 431 s of ngspice CPU time). Its extracted rows:
+
+=====================================  ===============  ===============  ===============
+figure, extracted                      typical          slow             fast
+=====================================  ===============  ===============  ===============
+generator rise at 1 V/ms               2.25 ns          3.30 ns          2.04 ns
+energy per event at 1.32 V             171.8 fJ         158.3 fJ         226.0 fJ
+reset level for 4.0 us at 5 nA         0.217 V          0.321 V          0.095 V
+reset settling                                          6.47 ns
+idle pixel at 70 C                                                       4.97 nA
+=====================================  ===============  ===============  ===============
+
+The energy fell by 21 to 27 fJ at every corner and the rise by a fifth, but the energy still misses
+80 fJ by a factor of two to three. The handshake's own nets lost a fifth to a half of their wiring
+(e from 5.33 to 2.57 fF, yb from 3.39 to 1.94 fF, done only from 5.08 to 4.44 fF), and rp1 gained
+0.4 fF, while the nets that leave a group hardly moved. rst and rst_b are driven in the handshake
+and used in the integrator and the generator, so each still climbs 6 to 7 um in metal3 and runs on a
+lane in the generator's channel, and about 2 fF of each is to vss. vin still runs in two channels,
+because the input device and the mirror keep their matched chains. Every channel also still holds
+seven to nine lanes 0.6 um apart, so a poly line or metal2 joint that crosses one is 4 to 6 um long.
+The order of the lanes moved the sum by less than 2 fF in the orders we tried. Getting to 2 fF a net
+needs the generator's and the handshake's rst and rst_b gates in neighbouring columns of one pair of
+rows, with a gap of two or three tracks between the pmos and the nmos instead of a channel, and the
+input device beside the comparator. The pixel's 20 um pitch holds that only if the groups fold into
+more than one pair of rows.
+
+Five slips were found on the way. The first row lines were looked up by net alone, so the
+generator's pull-up took its gate to the handshake's vbias line across the vdd rail and its tap, and
+LVS found six varactors and lost the pmos devices. Lines are now kept per channel. The join_g
+crossing landed 0.11 um from the via1 of a join_g contact in the input channel (M2.b and V1.b),
+which the script's check did not see, because it compares different nets only. It now also checks
+the spacing of every two via1 of any net, and the groups start where no crossing lands beside such a
+via. Keeping the tab that ties C_int's bottom plate to vss clear of every rail contact pushed it off
+the plate (M5.a), so it now keeps clear of the contacts on its own rail only. signoff plants the
+fault in a copy of the working tree, so a run that was still going while the script was edited built
+the fault from a half-edited script and reported an error. A fault patch written from a diff against
+an older commit carried the whole rewrite and did not apply. The patch is now written from the
+committed script, and the script is left alone while a run is going.

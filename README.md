@@ -38,28 +38,28 @@ extraction, with the row's other blocks schematic. Every figure below comes from
 abstol=1e-15 chgtol=1e-18 rshunt=1e12 xtrtol=7`. The rows that the specification marks extracted
 take their status from the extraction, with the schematic's figures beside them. The extracted
 rows of the pixel configuration were run again with `signoff run signoff/pixel.toml` after the
-compact drawing, outside CI, and the CI run's figures for them are replaced. The limits are
+cell-style drawing, outside CI, and the CI run's figures for them are replaced. The limits are
 the specification's. Rows that are not met stay in signoff/pending.
 
 | row (specification) | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| generator rise, 10 to 90% at 1 V/ms, extracted | 5 ns max | 2.84 ns | 4.03 ns | 2.55 ns | rise, pixel | met |
+| generator rise, 10 to 90% at 1 V/ms, extracted | 5 ns max | 2.25 ns | 3.30 ns | 2.04 ns | rise, pixel | met |
 | generator rise, schematic | (5 ns) | 0.85 ns | 0.99 ns | 0.88 ns | rise | recorded |
-| energy per event at 5 nA, 1.32 V, extracted | 80 fJ max | 198.8 fJ | 179.8 fJ | 249.7 fJ | energy, pixel | pending |
+| energy per event at 5 nA, 1.32 V, extracted | 80 fJ max | 171.8 fJ | 158.3 fJ | 226.0 fJ | energy, pixel | pending |
 | energy per event, schematic | (80 fJ) | 75.2 fJ | 63.8 fJ | 117.8 fJ | energy | met at typical and slow, pending at fast |
-| reset level of the energy run, extracted | | 0.214 V | 0.318 V | 0.093 V | energy, pixel | recorded |
+| reset level of the energy run, extracted | | 0.217 V | 0.321 V | 0.095 V | energy, pixel | recorded |
 | reset level of the energy run, schematic | | 0.162 V | 0.271 V | 0.036 V | energy | recorded |
 | generator charge per event, schematic | (30 fC) | 31.1 fC | 26.6 fC | 44.4 fC | energy | recorded |
 | handshake charge per event with its timer, schematic | (14 fC) | 25.1 fC | 22.2 fC | 44.7 fC | energy | recorded |
 | photodiode charge per event, beside it | (20 fC) | 20.0 fC | 20.0 fC | 20.0 fC | energy | recorded |
-| reset settling, 1% of the swing, extracted | 10 ns max, slow | | 6.63 ns | | reset, pixel | met |
+| reset settling, 1% of the swing, extracted | 10 ns max, slow | | 6.47 ns | | reset, pixel | met |
 | reset settling, schematic | (10 ns) | | 5.21 ns | | reset | met |
-| vreset bump, eight-pixel case | (crosstalk) | | 9.6 mV extracted, 7.2 mV schematic | | reset | recorded |
+| vreset bump, eight-pixel case | (crosstalk) | | 8.0 mV extracted, 7.2 mV schematic | | reset | recorded |
 | trimmed interval at 5 nA | 3.8 to 4.2 us | 3.99 us, code 12 | 4.04 us, code 21 | 4.05 us, code 2 | trim | met |
 | interval spread at 1 nA, 40 samples | 3% max, slow | | 1.89%, code 21 | | mismatch | met |
 | mismatch yield, 40 samples | 39 of 40, slow | | 40 of 40 | | mismatch | met |
 | dark supply current | 40 uA max, typical | 19.2 uA | | | dark | met |
-| idle pixel at fast and 70 C, extracted (stretch) | (1 nA) | | | 4.98 nA | pixel_dark, pixel | pending |
+| idle pixel at fast and 70 C, extracted (stretch) | (1 nA) | | | 4.97 nA | pixel_dark, pixel | pending |
 | idle pixel at fast and 70 C, schematic | (1 nA) | | | 5.02 nA | pixel_dark | recorded |
 | buffer phase margin, codes 0 and 31 | 60 deg min | 80.7 deg | 79.2 deg | 81.1 deg | buffer_loop | met |
 | row function, pixels ok | 8, typical | 8 | | | function | met |
@@ -74,7 +74,7 @@ its third, at the reset level that gives 4.0 us at 5 nA and 1.32 V at that corne
 that level itself and prints it (vreset_v) and the cycle's interval (interval_us, within 2% of
 4.0 us) beside energy_fj. It then repeats the search on the schematic core, whose generator and
 handshake have their own supplies, and prints their charges apart. The drawn pixel's internal nets
-carry about 75 fF of wiring, so its energy is two and a half to three times the schematic's. At fast and 70 C the
+carry about 63 fF of wiring, so its energy is two to three times the schematic's. At fast and 70 C the
 handshake leaks about 4.2 nA (pixel_dark bench), which costs about 17 fC over the 4.0 us interval,
 and the schematic misses the row there.
 
@@ -103,9 +103,11 @@ with a set cut by the row line, tried").
 
 The drawn pixel (layout/pixel.tcl, 20 um pitch, abutted as eight by layout/pixel_row.tcl) passes DRC
 and LVS in `signoff run signoff/pixel.toml` and catches a planted layout slip (a mirror dummy's gate
-drawn on the mirror's gate line, tests/faults) by LVS. Each block is a compact group with shared
-diffusion, and its internal nets carry about 75 fF of wiring in all, 7.5 fF on the generator input,
-against 2 fF a net and 6 fF in all in the plan (design notes, "Compact drawing of the pixel"). The
+drawn on the mirror's gate line, tests/faults) by LVS. The handshake, the generator's logic and the
+integrator are drawn like standard cells, a pmos row over an nmos row with shared gate lines, and
+the pixel's internal nets carry about 63 fF of wiring in all, 7.5 fF on rst and on the generator
+input, against 2 fF a net and 6 fF in all in the plan (design notes, "Cell-style groups in the
+pixel"). The
 row's configuration does not simulate it yet. The trim on the drawing before this one ran out of
 the DAC's range at slow (design notes, "The drawn pixel in the row's sign-off, tried"), and the
 trim has not been run on this one. doc/pixel_layout.png and doc/pixel_row_layout.png are
