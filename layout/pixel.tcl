@@ -1,4 +1,4 @@
-# ODER pixel layout: integrator, event generator and handshake as compact groups at a 20 um pitch
+# ODER pixel layout: integrator, event generator and handshake as cell-style groups at a 20 um pitch
 
 set pitch 20.0
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -102,7 +102,7 @@ proc generator {} {
     [list [list g_m23 clr_b {*}$switch] -] {clr vss} [list - [list g_m24 clr_b {*}$switch]] {- clr}
 }
 
-# Cell-style groups: a pmos row over an nmos row with the channel between them. Columns
+# Cell-style groups: a pmos row and an nmos row with the channel between them. Columns
 # alternate diffusion {pnet nnet} and gates {pdevice ndevice}; a device is {name gate w l} and
 # "-" leaves that row empty there. A gate net on both devices of a column is one poly line.
 set cells {}
@@ -223,7 +223,7 @@ set lanes {
 }
 
 # Metal3 verticals that carry a net from one of its contacts in a row to its lane in the
-# channel across the rail. vbias runs in the strip left of the rows.
+# channel across the rail
 set crossings {
   fire_b g_p h
   rst hs_p g
@@ -233,13 +233,14 @@ set crossings {
   clr g_n m
   join g_n m
 }
+
 # The vbias crossing runs beside the generator's pull-up gate, inside its long column
 set bias_offset -1.2
 
-# Left end of every row; the strip left of it carries the vbias crossing. The rows above a
-# channel start a little later, so that few of their stubs face a stub of the same layer.
+# Left end of the chain rows. The mirror row starts a little later, so that few of its stubs
+# face a stub of the same layer.
 set row_start 0.7
-set row_shift {hs_p 0.6 g_n 0.1 mirror 0.8}
+set row_shift {mirror 0.8}
 
 # Diffusion and contact rules of the drawing (um)
 set neck 0.07
@@ -425,6 +426,8 @@ foreach item $floorplan {
 # Cell-style groups. Diffusion columns are 0.44 um, so that a contact sits 0.14 um from the
 # gates on both sides; a gate column is as long as its longer gate.
 set diffusion_column [expr {$contact + 2 * $gate_to_contact}]
+
+# Left end of each group, where no crossing lands beside a stub or a via of its own
 set cell_start {hs_p 4.1 g_p 2.88}
 set gate_x {}
 set rail_vias {}
