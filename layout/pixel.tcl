@@ -1,4 +1,4 @@
-# ODER pixel layout: integrator, event generator and handshake as compact groups at a 20 um pitch
+# ODER pixel layout: integrator, event generator and handshake as cell-style groups at a 20 um pitch
 
 set pitch 20.0
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -18,7 +18,10 @@ proc rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
+set via1_centres {}
 proc square {layer x y size} {
+  global via1_centres
+  if {$layer eq "via1"} { lappend via1_centres [list $x $y] }
   set h [expr {$size / 2.0}]
   rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
@@ -56,8 +59,9 @@ proc integrator {} {
   set switch_w 0.3
   set dummy_w 0.15
   set l 0.13
-  chain g_n node [list i_m3 rst_b $dummy_w $l] node [list i_m1 rst $switch_w $l] mid \
-    [list i_m2 rst $switch_w $l] vreset [list i_m4 rst_b $dummy_w $l] mid
+  cell g_p g_n \
+    {- mid} [list - [list i_m4 rst_b $dummy_w $l]] {- vreset} [list - [list i_m2 rst $switch_w $l]] {- mid} \
+    [list - [list i_m1 rst $switch_w $l]] {- node} [list - [list i_m3 rst_b $dummy_w $l]] {- node}
 }
 
 # Event generator. The input device and the mirror keep one orientation and a dummy on each
@@ -83,27 +87,44 @@ proc generator {} {
     [list g_m5 top {*}$mirror] vdd [list g_m6 top {*}$mirror] ~fb [list g_m7 clr {*}$switch] join
   chain mirror vdd [list g_m6_dummy_right vdd {*}$mirror] vdd
 
-  # Comparator, finisher and output
-  chain g_p vin [list g_m15 join_g {*}$finisher] ~fin [list g_m25 join_g {*}$finisher] ~fin2 \
-    [list g_m14 rst {*}$switch] vdd [list g_m10 rst_b {*}$switch] ~jr [list g_m11 vin {*}$switch] \
-    join_g [list g_m9 vbias {*}$pullup] vdd
-  chain g_p fire_b [list g_m17 vin {*}$switch] vdd [list g_m20 vin {*}$switch] clr_b \
-    [list g_m19 rst {*}$switch] vdd [list g_m23 clr_b {*}$switch] clr
-  chain g_n node [list g_m12 join_g {*}$switch] join [list g_m13 clr_b {*}$switch] vin \
-    [list g_m16 clr {*}$clear] vss
-  chain g_n join_g [list g_m18 vin {*}$switch] fire_b
-  chain g_n clr_b [list g_m21 rst {*}$switch] ~cn [list g_m22 vin {*}$switch] vss \
-    [list g_m24 clr_b {*}$switch] clr
+  # Comparator and finisher, then the output and clear gates
+  cell g_p g_n \
+    {vin -} [list [list g_m15 join_g {*}$finisher] -] {~fin node} \
+    [list [list g_m25 join_g {*}$finisher] [list g_m12 join_g {*}$switch]] {~fin2 ~join} \
+    [list [list g_m14 rst {*}$switch] -] {vdd join} \
+    [list [list g_m10 rst_b {*}$switch] [list g_m13 clr_b {*}$switch]] {~jr vin} \
+    [list [list g_m11 vin {*}$switch] [list g_m16 clr {*}$clear]] {join_g vss} \
+    [list [list g_m9 vbias {*}$pullup] -] {vdd -}
+  cell g_p g_n \
+    {fire_b fire_b} [list [list g_m17 vin {*}$switch] [list g_m18 vin {*}$switch]] {vdd join_g} {- -} \
+    {vdd vss} [list [list g_m20 vin {*}$switch] [list g_m22 vin {*}$switch]] {clr_b ~cn} \
+    [list [list g_m19 rst {*}$switch] [list g_m21 rst {*}$switch]] {vdd clr_b} \
+    [list [list g_m23 clr_b {*}$switch] -] {clr vss} [list - [list g_m24 clr_b {*}$switch]] {- clr}
 }
 
-# Cell-style groups: a pmos row over an nmos row with the channel between them. Columns
+# Cell-style groups: a pmos row and an nmos row with the channel between them. Columns
 # alternate diffusion {pnet nnet} and gates {pdevice ndevice}; a device is {name gate w l} and
 # "-" leaves that row empty there. A gate net on both devices of a column is one poly line.
 set cells {}
 proc cell {prow nrow args} {
   global cells
-  dict set cells $prow [list p $nrow $args]
-  dict set cells $nrow [list n $prow $args]
+  set columns $args
+
+  # A later call continues the rows. Its first diffusion column merges with the last one when
+  # each row is empty in one of them, else an empty gate column breaks both rows.
+  if {[dict exists $cells $prow]} {
+    set before [lindex [dict get $cells $prow] 2]
+    lassign [lindex $before end] p1 n1
+    lassign [lindex $columns 0] p2 n2
+    if {($p1 eq "-" || $p2 eq "-") && ($n1 eq "-" || $n2 eq "-")} {
+      set merged [list [expr {$p1 eq "-" ? $p2 : $p1}] [expr {$n1 eq "-" ? $n2 : $n1}]]
+      set columns [list {*}[lrange $before 0 end-1] $merged {*}[lrange $columns 1 end]]
+    } else {
+      set columns [list {*}$before {- -} {*}$columns]
+    }
+  }
+  dict set cells $prow [list p $nrow $columns]
+  dict set cells $nrow [list n $prow $columns]
 }
 
 # Pixel handshake: request latch, reset latch and the current-starved reset timer
@@ -138,8 +159,6 @@ handshake
 
 # Chain order and mirroring in each row, chosen so that the lanes stay short
 set arrangement {
-  g_p {{0 1} {1 1}}
-  g_n {{0 1 2 3} {1 0 0 0}}
   mirror {{0 1 2} {1 0 0}}
 }
 dict for {row plan} $arrangement {
@@ -182,14 +201,15 @@ set lanes {
     {fire_b t}
   }
   g {
-    {vreset*}
-    {fire_b vbias}
-    {join_g mid}
-    {node vin}
+    {mid vbias}
+    {join_g}
+    {vin}
+    {clr}
     {rst_b}
-    {join clr}
-    {clr_b}
     {rst}
+    {join}
+    {fire_b node}
+    {clr_b}
   }
   m {
     {vsource*}
@@ -203,7 +223,7 @@ set lanes {
 }
 
 # Metal3 verticals that carry a net from one of its contacts in a row to its lane in the
-# channel across the rail. vbias runs in the strip left of the rows.
+# channel across the rail
 set crossings {
   fire_b g_p h
   rst hs_p g
@@ -213,12 +233,14 @@ set crossings {
   clr g_n m
   join g_n m
 }
-set bias_x 0.3
 
-# Left end of every row; the strip left of it carries the vbias crossing. The rows above a
-# channel start a little later, so that few of their stubs face a stub of the same layer.
+# The vbias crossing runs beside the generator's pull-up gate, inside its long column
+set bias_offset -1.2
+
+# Left end of the chain rows. The mirror row starts a little later, so that few of its stubs
+# face a stub of the same layer.
 set row_start 0.7
-set row_shift {hs_p 0.6 g_n 0.1 mirror 0.8}
+set row_shift {mirror 0.8}
 
 # Diffusion and contact rules of the drawing (um)
 set neck 0.07
@@ -233,7 +255,7 @@ set lane_margin 0.55
 
 # Row lines that run beside a cell-style row, on its rail side, nearest first. Their gates reach
 # them in poly, and the row's rail contacts go up to the rail in metal2 across them.
-set row_lines {hs_p {ack rst_g vbias} hs_n {req_n}}
+set row_lines {hs_p {ack rst_g vbias} hs_n {req_n} g_n {vreset}}
 proc line_band {row} {
   global row_lines lane_margin lane_pitch rail_gap
   if {![dict exists $row_lines $row]} { return 0 }
@@ -404,7 +426,11 @@ foreach item $floorplan {
 # Cell-style groups. Diffusion columns are 0.44 um, so that a contact sits 0.14 um from the
 # gates on both sides; a gate column is as long as its longer gate.
 set diffusion_column [expr {$contact + 2 * $gate_to_contact}]
-set cell_start {hs_p 5.0}
+
+# Left end of each group, where no crossing lands beside a stub or a via of its own
+set cell_start {hs_p 4.1 g_p 2.88}
+set gate_x {}
+set rail_vias {}
 set lane_x {}
 dict for {prow info} $cells {
   lassign $info type nrow columns
@@ -431,14 +457,14 @@ dict for {prow info} $cells {
 
   # Diffusion, gates and contacts, row by row
   foreach row [list $prow $nrow] side {0 1} {
-    lassign [dict get $row_info $row] type - channel low height
+    lassign [dict get $row_info $row] type rowside channel low height
     set center [expr {$low + $height / 2.0}]
-    set facing [expr {$type eq "p" ? -1 : 1}]
+    set facing [expr {$rowside eq "up" ? 1 : -1}]
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set fet [expr {$type eq "n" ? "nmos" : "pmos"}]
     set cont [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
     set band [expr {$rail_gap + [line_band $row]}]
-    set rail [expr {$type eq "p" ? $low + $height + $band : $low - $band}]
+    set rail [expr {$rowside eq "up" ? $low - $band : $low + $height + $band}]
     set entries [lmap column $columns {lindex $column $side}]
     for {set i 0} {$i < $count} {incr i} {
       set entry [lindex $entries $i]
@@ -463,7 +489,7 @@ dict for {prow info} $cells {
         if {$gate ne "" && $gate ne "-"} {
           lappend ends device
           lappend widths [lindex $gate 2]
-        } elseif {$gate eq "-" && $next ne "" && $next eq $entry} {
+        } elseif {$gate eq "-" && $next ni {"" -} && [string trimleft $next ~] eq $net} {
           lappend ends through
           lappend widths $height
         } else {
@@ -502,6 +528,7 @@ dict for {prow info} $cells {
         square via1 $middle $center 0.2
         wire metal2 $net [expr {$middle - 0.1}] [expr {$center + $facing * 0.145}] [expr {$middle + 0.1}] [expr {$rail - $facing * 0.145}]
         square via1 $middle $rail 0.2
+        lappend rail_vias [list $middle $rail]
         continue
       }
       if {[rail_net $net]} {
@@ -522,7 +549,7 @@ dict for {prow info} $cells {
         # Both rows hold this net here: one metal2 line joins the two contacts
         lassign [dict get $row_info $nrow] - - - nlow nheight
         set far [expr {$nlow + $nheight / 2.0}]
-        wire metal2 $net [expr {$middle - 0.1}] [expr {$far - 0.145}] [expr {$middle + 0.1}] [expr {$center + 0.145}]
+        wire metal2 $net [expr {$middle - 0.1}] [expr {min($far, $center) - 0.145}] [expr {$middle + 0.1}] [expr {max($far, $center) + 0.145}]
       } elseif {$other ne $net} {
         wire metal2 $net [expr {$middle - 0.1}] [expr {$center - $facing * 0.145}] [expr {$middle + 0.1}] [expr {$ly + $facing * 0.145}]
       }
@@ -539,6 +566,9 @@ dict for {prow info} $cells {
     lassign [lindex $columns $i] pdevice ndevice
     lassign [lindex $starts $i] x1 x2
     set middle [expr {($x1 + $x2) / 2.0}]
+    foreach device [list $pdevice $ndevice] {
+      if {$device ne "-"} { dict set gate_x [lindex $device 0] $middle }
+    }
     set nets {}
     foreach device [list $pdevice $ndevice] center [list $pcenter $ncenter] facing {-1 1} {
       if {$device eq "-"} continue
@@ -619,6 +649,7 @@ foreach {net row far} $crossings {
   lappend crossing_x $cx
   wire metal3 $net [expr {$cx - 0.1}] [expr {min($cy, $ly) - 0.145}] [expr {$cx + 0.1}] [expr {max($cy, $ly) + 0.145}]
 }
+set bias_x [expr {[dict get $gate_x g_m9] + $bias_offset}]
 foreach channel {h g} {
   set ly [lane_y $channel vbias]
   dict lappend lane_x [list $channel vbias] $bias_x
@@ -693,7 +724,12 @@ rect metal6 [expr {$node_x - 0.63}] [expr {$cint_y - 0.82}] [expr {$cint_x - 2.4
 # the vss via4 of each capacitor sits on a metal5 tab.
 set vss_middle [lindex $rails 2 1]
 set cint_tab_x [expr {$cint_x + 1.93}]
-while {[lsearch -exact [lmap x $crossing_x {expr {abs($x - $cint_tab_x) < 0.6}}] 1] >= 0} {
+set tab_keepout $crossing_x
+foreach via $rail_vias {
+  lassign $via x y
+  if {abs($y - $vss_middle) < 0.01} { lappend tab_keepout $x }
+}
+while {[lsearch -exact [lmap x $tab_keepout {expr {abs($x - $cint_tab_x) < 0.6}}] 1] >= 0} {
   set cint_tab_x [expr {$cint_tab_x - 0.3}]
 }
 set cint_tab_y [expr {$cint_y - 3.62}]
@@ -772,6 +808,20 @@ for {set i 0} {$i < $count} {incr i} {
         $ay1 < $by2 + $space - 1e-6 && $by1 < $ay2 + $space - 1e-6} {
       puts "clash on $layer: $net [snap $ax1] [snap $ay1] [snap $ax2] [snap $ay2] and $onet\
         [snap $bx1] [snap $by1] [snap $bx2] [snap $by2]"
+      incr clashes
+    }
+  }
+}
+# Vias of one net must keep the via spacing too (V1.b, 0.22 um)
+set count [llength $via1_centres]
+for {set i 0} {$i < $count} {incr i} {
+  lassign [lindex $via1_centres $i] ax ay
+  for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+    lassign [lindex $via1_centres $j] bx by
+    set dx [expr {abs($ax - $bx)}]
+    set dy [expr {abs($ay - $by)}]
+    if {$dx < 0.42 - 1e-6 && $dy < 0.42 - 1e-6 && ($dx > 1e-6 || $dy > 1e-6)} {
+      puts "clash on via1: [snap $ax] [snap $ay] and [snap $bx] [snap $by]"
       incr clashes
     }
   }
