@@ -1046,3 +1046,136 @@ fault in a copy of the working tree, so a run that was still going while the scr
 the fault from a half-edited script and reported an error. A fault patch written from a diff against
 an older commit carried the whole rewrite and did not apply. The patch is now written from the
 committed script, and the script is left alone while a run is going.
+
+Lean handshake
+--------------
+
+The join element kept the race closed but added nodes that swing one after another in every event,
+and each such edge costs the solver some 25 to 35 time points. The handshake was rebuilt around the
+same latch, with the reset timer clearing it directly. Device names here are those of the new
+schematic.
+
+- The ramp t drives M34, an NMOS on e. During the reset both halves of the latch lose their keepers
+  (M13, gated by rst, on e's side and M11, gated by rst_b, under M10 on e_b's side), so the sensor
+  discharges e without a fight and the latch itself regenerates. The sensing stage is then the
+  latch, and no node waits at mid-rail for a slow ramp.
+- The ramp runs through M32, gated by e_b, and stops once the latch has flipped, so t swings only
+  to the sensor's threshold. M33 holds t at vss outside the reset.
+- yb, done and their four devices are gone. At the end of the timer the sequence is t, e, e_b and g
+  where it was t, yb, done, e, e_b and g, and when the reset ends only t has to follow rst_b.
+- The global reset clears e through M19, because the timer no longer runs in every global reset.
+- rst_b's pull-down is (rst_g or ack) and (rst_g or g or rst), with rst_g in both halves, so that
+  its idle path has two off devices. rst's pull-up M29 is 0.15/0.25 um and the ramp's switch M32
+  0.15/0.3 um, for their idle leakage.
+- rst and rst_b carry the gates of the node switches and of the generator's clear, and they draw
+  the largest share of the charge. rst_b's pull-up devices are 0.15 um wide and M29 0.15/0.25 um
+  instead of 0.3/0.13 and 0.3/0.25 um, which took 1.8 fC an event off the handshake at typical
+  with the timer and the reset's start unchanged (one-pixel runs outside the sign-off).
+
+The handshake has 34 devices and the timer's cap_cmim, against 38 and the capacitor before. The
+timer lasts 54.1 ns at slow and 1.08 V, 15.1 ns at typical and 6.1 ns at fast, from rst rising to g
+falling (one-pixel runs outside the sign-off, schematic), against 54.0, 14.0 and 5.6 ns before.
+
+Leakage of one off device at fast and 70 C with vdd across it (DC runs outside the sign-off):
+
+=================================  ===========
+device                             leakage
+=================================  ===========
+sg13_lv_nmos 0.15/0.13 um          0.29 nA
+sg13_lv_nmos 0.30/0.13 um          0.30 nA
+sg13_lv_nmos 0.15/0.25 um          1.45 nA
+sg13_lv_nmos 0.15/0.40 um          2.80 nA
+two sg13_lv_nmos 0.15/0.13 um      0.09 nA
+sg13_lv_pmos 0.15/0.13 um          0.40 nA
+sg13_lv_pmos 0.30/0.13 um          0.97 nA
+sg13_lv_pmos 0.15/0.25 um          0.18 nA
+sg13_lv_pmos 0.30/0.25 um          0.19 nA
+sg13_lv_pmos 0.15/0.30 um          0.14 nA
+two sg13_lv_pmos 0.15/0.13 um      0.11 nA
+=================================  ===========
+
+A longer NMOS leaks more, so an NMOS on an idle path is kept short and stacked, and only PMOS are
+made long. Four idle paths still sit behind one short off device: f's pull-up M1, the set device
+M5, e_b's keeper M10 and e's pull-up M12. Three ways to close them were tried in one-pixel runs at
+slow and in the join bench, and left out:
+
+- M1 and M12 at 0.15/0.3 um slowed fire_b to col_req_n at slow from 892 to 1,189 ps (870 ps on the
+  circuit before), and the join bench at slow then found pixel 1 still joining at the top of its
+  0.64 ns search.
+- e's keeper cut by fire_b instead of rst made the same path 1,286 ps, because fire_b falls slowly.
+- M11 gated by f instead of rst_b saves about 0.2 nA, but the join bench at slow again found pixel 1
+  joining at 0.64 ns.
+
+Wider set and keeper devices (0.3 um for M5, M6, M12, M13, and also M1, M2 and M15) gave 1,192
+time points an event against 1,197 for the circuit then and drew 1.8 and 3.3 fC more, and a wider
+sensor only lengthened the timer. So the time points do not follow the speed of the handshake's
+own stages.
+
+The bench's arbiter stand-in in benches/row_fixture.spice had two sg13g2_dlygate4sd3_1 ahead of its
+sg13g2_inv_4, nine stages in all. It is now an sg13g2_inv_1 driving a node loaded by the inputs of
+two sg13g2_inv_16, two sg13g2_inv_4 and an sg13g2_inv_1, then an sg13g2_inv_1 and the sg13g2_inv_4.
+With one pixel's pull-down on the row line (a deck outside the sign-off) row_ack rises 1.50, 0.91
+and 0.63 ns after row_req_n at slow, typical and fast, against 1.42, 0.95 and 0.74 ns, and the two
+transitions cost 885 time points at slow against 1,106. The join bench, where two pixels pull the
+line at once, reads t_ra at 1.265 ns at slow against 1.254 ns, which is the delay that the rule
+bounds. row_ack falls later, 4.4 ns after row_req_n rises at slow against 2.5 ns, which only
+lengthens the reset.
+
+Runs of `signoff sim signoff/oder.toml BENCH --corner C` on the schematic, outside CI, with the
+circuit before being the join element of "Join element with a set cut by the row line, tried"
+(its energy and mismatch runs made again beside the new ones, its join runs from that entry):
+
+======================================  ====================  ====================  ====================
+figure                                  typical               slow                  fast
+======================================  ====================  ====================  ====================
+join: late handshakes, 14 runs          0                     0                     0
+join: smallest lead of col_req_n        0.597 ns              0.864 ns              0.379 ns
+join: t_ra_ns                           0.784 ns              1.265 ns              0.556 ns
+join: last delta that joins             0.44 ns               0.60 ns               0.36 ns
+join: CPU time, before and after        157 / 124 s           180 / 118 s           142 / 123 s
+energy per event, before and after      79.1 / 66.9 fJ        68.5 / 59.5 fJ        126.8 / 98.2 fJ
+handshake charge, before and after      28.7 / 19.9 fC        25.4 / 18.1 fC        51.5 / 29.9 fC
+time points an event, before and after  1,252 / 1,191         1,300 / 1,222         1,167 / 1,137
+======================================  ====================  ====================  ====================
+
+Other figures from the same kind of runs, before and after:
+
+- Mismatch at slow (`--samples 2`): 13,852 and 15,057 time points before, 11,186 and 11,569
+  after, both samples with every handshake complete. Run side by side on the shared machine, the
+  samples took 212 and 207 s before and 151 and 158 s after. Alone they took 234 and 238 s before and 152 and 157 s after,
+  and an earlier run of nearly the same circuit took 209 and 188 s, so the time points are the
+  firmer figure.
+- Function at typical: 8 of 8 pixels in 20,101 time points and 281 s, against 24,784 points and
+  419 s.
+- An idle pixel at fast and 70 C draws 2.73 nA, 1.94 nA of it in the handshake, against 5.33 and
+  4.54 nA (pixel_dark bench).
+- Reset settling at slow is 5.33 ns, and in the overlap case at typical both
+  pixels complete their handshakes and pixel 1 requests 0.54 ns after row_ack falls.
+- The stall bench at slow (`--samples 2`) gives 30.5 and 68.4 ns, and the
+  generator's rise at slow is 1.10 ns.
+
+Where the points of one event fall at typical (the energy bench's circuit at a fixed reset level,
+one-pixel runs outside the sign-off, schematic):
+
+======================================================  ======  ======
+part of the cycle                                       before  after
+======================================================  ======  ======
+integration and the generator's runaway                 208     209
+fire_b falling to col_req_n falling, 0.35 ns            145     152
+row line falling to the end of the generator's clear    402     391
+reset held                                              40      45
+timer running out and the request withdrawn             161     141
+row line rising to the end of the reset                 297     252
+all                                                     1,253   1,190
+======================================================  ======  ======
+
+The third and last parts hold the bench's three stand-in inverters, the row's acknowledge buffer,
+rst and rst_b with the generator's clear and the node's reset, and these run in the same order
+whatever the handshake does between them.
+
+The event still costs about 1,200 time points, against 850 asked for this step and the plan's 600,
+and the handshake draws 18 to 30 fC against 14 fC. Of the charge at typical (one-pixel runs with the
+handshake's pull-ups on separate sources, schematic) rst takes 3.6 fC and rst_b 4.1 fC, most of it
+the gates of the node switches and the generator's clear, the latch and its filter 7.6 fC, f 2.4 fC
+and the timer's ramp 1.7 fC. At fast about 8 fC of the 30 fC is the handshake's leakage over the
+4.0 us interval.

@@ -354,6 +354,90 @@ def test_mismatch_fails_on_bad_input(tmp_path):
     failed(post("mismatch"), "SIGNOFF_DIR is not set")
 
 
+
+# join
+
+JOIN_REQUEST = 50 * NS
+JOIN_DELAY = 0.75 * NS
+
+
+def join_lines(second, second_waits=False, first_lead=0.5 * NS, withdraw_late=False):
+    """Ports of one join run: pixel 0 pulls row_req_n down and row_ack rises JOIN_DELAY later.
+    Pixel 1's request falls second after row_req_n, in that acknowledge or in the next one."""
+    rise = JOIN_REQUEST + JOIN_DELAY
+    first = [(rise - first_lead, False), (rise + 15 * NS, True)]
+    line = [(JOIN_REQUEST, False), (rise + 16 * NS, True)]
+    acknowledge = [(rise, True), (rise + 18 * NS, False)]
+    if second_waits:
+        again = rise + 20 * NS
+        line += [(again, False), (again + JOIN_DELAY + 16 * NS, True)]
+        acknowledge += [(again + JOIN_DELAY, True), (again + JOIN_DELAY + 18 * NS, False)]
+        other = [(again - 0.1 * NS, False), (again + JOIN_DELAY + 15 * NS, True)]
+    else:
+        withdrawal = rise + (19 * NS if withdraw_late else 14 * NS)
+        other = [(JOIN_REQUEST + second, False), (withdrawal, True)]
+    return {"vdd": [(0.0, VDD)], "reset": logic(True, [(10 * NS, False)], edge=0.2 * NS),
+            "row_req_n": logic(True, line, edge=0.2 * NS), "row_ack": logic(False, acknowledge, edge=0.2 * NS),
+            "col_req_n0": logic(True, first, edge=0.2 * NS), "col_req_n1": logic(True, other, edge=0.2 * NS)}
+
+
+def join_runs(folder, runs):
+    for index, lines in enumerate(runs, 1):
+        time, columns = sample(lines, 120 * NS, 0.5 * NS)
+        write_waves(folder / f"join_{index}.txt", time, columns)
+
+
+def test_join(tmp_path):
+    # Pixel 1 joins with a lead of 0.35 ns at the latest, or waits for the next acknowledge.
+    runs = [join_lines(0.4 * NS - step * 0.01 * NS) for step in range(5)]
+    runs += [join_lines(0, second_waits=True) for _ in range(5)]
+    join_runs(tmp_path, runs)
+    values = figures(post("join", folder=tmp_path))
+    assert values == pytest.approx({"late_handshakes": 0, "ack_margin_ns": 0.35, "t_ra_ns": 0.75}, abs=1e-6)
+
+
+@pytest.mark.parametrize("late_run", [0, 9])
+def test_join_counts_a_late_request_in_either_order(tmp_path, late_run):
+    # One run has pixel 1's request 0.1 ns after row_ack, another pixel 0 with a lead of 0.05 ns.
+    runs = [join_lines(0.2 * NS) for _ in range(10)]
+    runs[late_run] = join_lines(JOIN_DELAY + 0.1 * NS)
+    runs[9 - late_run] = join_lines(0.2 * NS, first_lead=0.05 * NS)
+    join_runs(tmp_path, runs)
+    values = figures(post("join", folder=tmp_path))
+    assert values == pytest.approx({"late_handshakes": 1, "ack_margin_ns": -0.1, "t_ra_ns": 0.75}, abs=1e-6)
+
+
+def test_join_counts_a_request_withdrawn_outside_an_acknowledge(tmp_path):
+    runs = [join_lines(0.2 * NS) for _ in range(9)] + [join_lines(0.2 * NS, withdraw_late=True)]
+    join_runs(tmp_path, runs)
+    values = figures(post("join", folder=tmp_path))
+    assert values["late_handshakes"] == 1
+
+
+def test_join_fails_on_bad_input(tmp_path):
+    join_runs(tmp_path, [join_lines(0.2 * NS) for _ in range(9)])
+    failed(post("join", folder=tmp_path), "9 runs of join_*.txt, at least 10")
+
+    join_runs(tmp_path, [join_lines(0.2 * NS) for _ in range(10)])
+    path = tmp_path / "join_4.txt"
+    text = path.read_text().splitlines()
+    text[30] = text[30][:25]
+    path.write_text("\n".join(text) + "\n")
+    failed(post("join", folder=tmp_path), "join_4.txt:31:")
+
+    join_runs(tmp_path, [join_lines(0.2 * NS) for _ in range(10)])
+    time, columns = sample(join_lines(0.2 * NS), 120 * NS, 0.5 * NS)
+    columns["row_ack"] = np.zeros(time.shape)
+    write_waves(tmp_path / "join_7.txt", time, columns)
+    failed(post("join", folder=tmp_path), "join_7.txt: row_ack never rises")
+
+    time, columns = sample(join_lines(0.2 * NS), 120 * NS, 0.5 * NS)
+    del columns["col_req_n1"]
+    write_waves(tmp_path / "join_7.txt", time, columns)
+    failed(post("join", folder=tmp_path), "no column col_req_n1")
+    failed(post("join"), "SIGNOFF_DIR is not set")
+
+
 # stall
 
 STALL_RELEASE = 100 * NS

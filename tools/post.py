@@ -371,6 +371,70 @@ def measure_overlap(waves, options):
     return figures
 
 
+# join: two pixels fired delta apart near the row line's fall, one wave file a run
+
+JOIN_PIXELS = (0, 1)
+JOIN_LEAST_RUNS = 10
+JoinRun = namedtuple("JoinRun", "failed leads delays")
+
+
+def join_run(waves):
+    """Whether a handshake of the run is late or broken, the leads of the requests over the
+    acknowledges that reset them, and each acknowledge's delay after row_req_n falls."""
+    logic = Logic(waves)
+    release = need(last_before(logic.falling("reset"), math.inf), "reset never falls")
+    rises = logic.rising("row_ack")
+    rises = rises[rises > release]
+    drops = logic.falling("row_ack")
+    if not rises.size:
+        raise MeasureError("row_ack never rises after the global reset")
+
+    delays = [rise - need(last_before(logic.falling("row_req_n"), rise),
+                          f"row_ack rises at {rise:.6g} s with no fall of row_req_n before it")
+              for rise in rises]
+
+    # A pixel is reset by the acknowledge during which it withdraws its request. Its request is
+    # late when it falls after that acknowledge has risen, and broken when it is never withdrawn
+    # or withdrawn outside an acknowledge.
+    failed = False
+    leads = []
+    for pixel in JOIN_PIXELS:
+        requests = logic.falling(f"col_req_n{pixel}")
+        requests = requests[requests > release]
+        if not requests.size:
+            raise MeasureError(f"pixel {pixel} never requests after the global reset")
+        withdrawals = logic.rising(f"col_req_n{pixel}")
+        for request in requests:
+            withdrawal = first_after(withdrawals, request)
+            rise = None if withdrawal is None else last_before(rises, withdrawal)
+            drop = None if rise is None else first_after(drops, rise)
+            if rise is None or drop is None or drop < withdrawal:
+                failed = True
+                continue
+            leads.append(rise - request)
+            if rise <= request:
+                failed = True
+    return JoinRun(failed, leads, delays)
+
+
+def measure_join(folder, options):
+    paths = sorted(Path(folder).glob("join_*.txt"))
+    if len(paths) < JOIN_LEAST_RUNS:
+        raise MeasureError(f"{folder}: {len(paths)} runs of join_*.txt, at least {JOIN_LEAST_RUNS} expected")
+    runs = []
+    for path in paths:
+        try:
+            runs.append(join_run(read(path)))
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+    leads = [lead for run in runs for lead in run.leads]
+    if not leads:
+        raise MeasureError("no request was reset by an acknowledge in any run")
+    return [("late_handshakes", sum(run.failed for run in runs)),
+            ("ack_margin_ns", min(leads) * 1e9),
+            ("t_ra_ns", min(delay for run in runs for delay in run.delays) * 1e9)]
+
+
 BENCHES = {
     "rise": measure_rise,
     "reset": measure_reset,
@@ -379,6 +443,7 @@ BENCHES = {
     "mismatch": measure_mismatch,
     "stall": measure_stall,
     "overlap": measure_overlap,
+    "join": measure_join,
 }
 
 
@@ -412,7 +477,8 @@ def current_list(text):
 
 def parse(argv):
     common = argparse.ArgumentParser(add_help=False)
-    common.add_argument("--file", type=Path, help="waveform file (default: $SIGNOFF_DIR/BENCH.txt)")
+    common.add_argument("--file", type=Path, help="waveform file, or for join the folder of its runs "
+                        "(default: $SIGNOFF_DIR/BENCH.txt, or $SIGNOFF_DIR for join)")
     parser = argparse.ArgumentParser(description="Prints the figures of one bench as 'name = value' lines.")
     benches = parser.add_subparsers(dest="bench", required=True)
     for name in BENCHES:
@@ -440,8 +506,9 @@ def main(argv=None):
             folder = os.environ.get("SIGNOFF_DIR")
             if not folder:
                 raise MeasureError("SIGNOFF_DIR is not set and no --file is given")
-            path = Path(folder) / f"{options.bench}.txt"
-        figures = BENCHES[options.bench](read(path), options)
+            path = Path(folder) if options.bench == "join" else Path(folder) / f"{options.bench}.txt"
+        waves = path if options.bench == "join" else read(path)
+        figures = BENCHES[options.bench](waves, options)
         for name, value in figures:
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is {value}")
