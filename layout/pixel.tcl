@@ -130,27 +130,42 @@ proc cell {prow nrow args} {
 # Pixel handshake: request latch, reset latch and the current-starved reset timer
 proc handshake {} {
   set gate {0.15 0.13}
-  set wide {0.3 0.13}
+  set pullup {0.15 0.25}
   set source {0.3 0.25}
+  set ramp {0.15 0.3}
 
+  # Column driver, rst_b's pull-up and pull-down, then rst's inverter. h_m22 and h_m19 reach
+  # the rst_g line across the pmos row through an empty column, so no pmos diffusion may run on
+  # through those two columns.
   cell hs_p hs_n \
-    {vdd vss} [list [list h_m1 fire_b {*}$gate] [list h_m9 fire_b {*}$gate]] {~ea ~ek2} \
-    [list [list h_m2 ack {*}$gate] [list h_m8 e_b {*}$gate]] {e e} \
-    [list [list h_m7 done {*}$gate] [list h_m3 done {*}$gate]] {~ek1 vss} \
-    [list [list h_m6 e_b {*}$gate] [list h_m10 e {*}$gate]] {vdd req_n} {- -} {- col_n} \
-    [list - [list h_m11 e {*}$gate]] {vdd vss} \
-    [list [list h_m4 e {*}$gate] [list h_m5 e {*}$gate]] {e_b e_b} {- -} \
-    {rp1 rb} [list [list h_m18 e {*}$gate] [list h_m14 e {*}$gate]] {~rp2 vss} \
-    [list [list h_m19 rst {*}$wide] [list h_m15 rst {*}$gate]] {rst_b rb} \
-    [list [list h_m17 ack {*}$wide] [list h_m13 ack {*}$gate]] {rp1 rst_b} \
-    [list [list h_m16 rst_g {*}$wide] [list h_m12 rst_g {*}$gate]] {vdd vss} \
-    [list [list h_m20 rst_b {*}$wide] [list h_m21 rst_b {*}$gate]] {rst rst} {- -} \
-    {done done} [list [list h_m30 yb {*}$wide] [list h_m31 yb {*}$gate]] {vdd vss} \
-    [list [list h_m29 rst {*}$gate] [list h_m28 rst {*}$gate]] {yb ~k} \
-    [list - [list h_m27 done {*}$gate]] {vdd yb} \
-    [list [list h_m23 vbias {*}$source] [list h_m26 t {*}$gate]] {~m vss} \
-    [list [list h_m24 rst_b {*}$gate] [list h_m22 rst_b {*}$gate]] {~m2 t} \
-    [list [list h_m25 done {*}$gate] -] {t -}
+    {- col_n} [list - [list h_m18 g {*}$gate]] {- vss} [list - [list h_m22 rst_g {*}$gate]] {vdd rb} \
+    [list [list h_m25 rst_g {*}$gate] [list h_m20 rst_g {*}$gate]] {rp1 rst_b} \
+    [list [list h_m26 ack {*}$gate] [list h_m21 ack {*}$gate]] {rst_b rb} \
+    [list [list h_m28 rst {*}$gate] [list h_m24 rst {*}$gate]] {~rp2 vss} \
+    [list [list h_m27 g {*}$gate] [list h_m23 g {*}$gate]] {rp1 rb} {- -} \
+    {rst rst} [list [list h_m29 rst_b {*}$pullup] [list h_m30 rst_b {*}$gate]] {vdd vss}
+
+  # Timer ramp and its clear, then the request driver
+  cell hs_p hs_n \
+    {vdd req_n} [list [list h_m31 vbias {*}$source] [list h_m17 g {*}$gate]] {~m vss} \
+    [list [list h_m32 e_b {*}$ramp] [list h_m33 rst_b {*}$gate]] {t t}
+
+  # Event latch with its sensor and global clear
+  cell hs_p hs_n \
+    {g g} [list [list h_m15 e_b {*}$gate] [list h_m16 e_b {*}$gate]] {e vss} \
+    [list [list h_m13 rst {*}$gate] [list h_m34 t {*}$gate]] {~ek e} \
+    [list [list h_m12 e_b {*}$gate] [list h_m14 e_b {*}$gate]] {vdd vss} \
+    [list - [list h_m19 rst_g {*}$gate]] {- e}
+  cell hs_p hs_n \
+    {- vss} [list - [list h_m11 rst_b {*}$gate]] {vdd ~ec} \
+    [list [list h_m7 e {*}$gate] [list h_m10 e {*}$gate]] {p e_b} \
+    [list [list h_m8 f {*}$gate] [list h_m5 f {*}$gate]] {e_b ~sx} \
+    [list [list h_m9 req_n {*}$gate] [list h_m6 req_n {*}$gate]] {p vss}
+
+  # Set stage on fire_b and ack
+  cell hs_p hs_n \
+    {f vss} [list [list h_m2 ack {*}$gate] [list h_m4 ack {*}$gate]] {~ea f} \
+    [list [list h_m1 fire_b {*}$gate] [list h_m3 fire_b {*}$gate]] {vdd vss}
 }
 
 integrator
@@ -192,13 +207,11 @@ set floorplan {
 # run the whole pitch so that neighbours abut.
 set lanes {
   h {
-    {col_n rb}
-    {e}
+    {col_n rb t fire_b}
+    {g e f}
     {rst_b}
-    {e_b yb rp1}
-    {done}
-    {rst}
-    {fire_b t}
+    {rp1 e_b}
+    {rst p}
   }
   g {
     {mid vbias}
@@ -428,7 +441,7 @@ foreach item $floorplan {
 set diffusion_column [expr {$contact + 2 * $gate_to_contact}]
 
 # Left end of each group, where no crossing lands beside a stub or a via of its own
-set cell_start {hs_p 4.1 g_p 2.88}
+set cell_start {hs_p 2.4 g_p 2.88}
 set gate_x {}
 set rail_vias {}
 set lane_x {}
@@ -670,7 +683,8 @@ set height [expr {$cint_y + 3.31 + 0.15}]
 # Timer capacitor above the handshake's pmos row
 lassign [first_contact hs_p t] t_x timer_y
 set timer_x [expr {$t_x - 2.4}]
-set timer_strap_x [expr {$timer_x - 1.6}]
+# Its vss strap keeps the via spacing to the rail vias of the nmos row below
+set timer_strap_x [expr {$timer_x - 2.0}]
 
 # Row lines beside the cell-style rows
 dict for {key y} $line_y {
