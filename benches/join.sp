@@ -7,7 +7,7 @@
 * same reset, so they fire delta apart. The pulse is long enough for an event at slow and ends
 * before the pixel's reset does, so that each pixel fires once.
 .param delta=0 light=3u light_on=2.1u light_width=16n
-.param release=2u search_high=0.64n
+.param release=2u search_high=1.28n
 .csparam delta_high={search_high} light_on={light_on} release={release}
 
 * supplies, the photodiodes' cathodes on their own source
@@ -68,7 +68,7 @@ xstandin row_req_n row_ack vdd 0 arbiter_stand_in
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-let stop = light_on + 300n
+let stop = light_on + 600n
 set stop_time = "$&stop"
 let resolution = 10p
 let bracket = 40p

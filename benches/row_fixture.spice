@@ -39,12 +39,13 @@ xstandin row_req_n row_ack vdd vss arbiter_stand_in
 .ends row_fixture
 
 * Arbiter stand-in: row_ack is row_req_n inverted, with the least delay that the row's interface
-* allows. row_ack may rise no sooner than t_ra = 1.25 ns after row_req_n falls, the join element's
-* path at slow and about six of its time constants near the metastable point (some 150 ps at slow).
-* The delay comes from one loaded node instead of a chain of delay cells, because every stage
-* costs the solver some 25 time points an edge in every handshake. The inputs of the load cells
-* only load that node, and their outputs are left open. The chain gives t_ra at slow and less at
-* typical and fast, where it is faster than any arbiter may be.
+* allows. row_ack may rise no sooner than t_ra = 1.9 ns after row_req_n falls, the drawn pixel's
+* path from the row line to col_req_n at slow with the join element's wait near its metastable
+* point (join bench on the extraction). The delay comes from one loaded node instead of a chain
+* of delay cells, because every stage costs the solver some 25 time points an edge in every
+* handshake. The inputs of the load cells only load that node, and their outputs are left open.
+* The chain gives about 2.0 ns at slow and less at typical and fast, where it is faster than any
+* arbiter may be.
 .subckt arbiter_stand_in row_req_n row_ack vdd vss
 xfirst delayed row_req_n vdd vss sg13g2_inv_1
 xload1 open1 delayed vdd vss sg13g2_inv_16
@@ -52,6 +53,8 @@ xload2 open2 delayed vdd vss sg13g2_inv_16
 xload3 open3 delayed vdd vss sg13g2_inv_4
 xload4 open4 delayed vdd vss sg13g2_inv_4
 xload5 open5 delayed vdd vss sg13g2_inv_1
+xload6 open6 delayed vdd vss sg13g2_inv_16
+xload7 open7 delayed vdd vss sg13g2_inv_16
 xsecond restored delayed vdd vss sg13g2_inv_1
 xdriver row_ack restored vdd vss sg13g2_inv_4
 .ends arbiter_stand_in
