@@ -1047,6 +1047,126 @@ the fault from a half-edited script and reported an error. A fault patch written
 an older commit carried the whole rewrite and did not apply. The patch is now written from the
 committed script, and the script is left alone while a run is going.
 
+Generator charge at the trimmed level
+-------------------------------------
+
+At the trimmed level the generator drew 31.1, 26.6 and 44.4 fC an event at typical, slow and fast
+against its 30 fC. A first cut that draws less was built on the schematic and is not in the pixel
+yet (see the end of this entry). To see where the charge went, we ran the energy bench's core part alone with the
+generator's supply split into one source per device that touches vdd (a probe deck through `signoff
+sim` at 1.32 V, outside the sign-off, which comes within 0.3 fC of the energy bench). At fast, per
+device:
+
+=============================================  =========  =========
+device (charge an event at fast)               before     after
+=============================================  =========  =========
+mirror input M4, M5                            9.6 fC     6.8 fC
+mirror output M6                               5.0 fC     3.6 fC
+comparator load M9                             8.2 fC     5.0 fC
+join_g restore M10                             4.1 fC     4.2 fC
+finisher M14                                   8.7 fC     9.8 fC
+output M17                                     1.6 fC     1.7 fC
+clear, M19 and M20, M23 (and M26)              7.1 fC     5.8 fC
+sum                                            44.4 fC    36.7 fC
+=============================================  =========  =========
+
+The diode node is not where the charge goes. Its own swing is about 0.25 V, and most of what M4
+to M6 draw is the branch current while the node ramps towards the disconnect's trip, which costs
+about (1 + G)/G times the node's 65 fF for every n U_T that the trip lies above the runaway. M9
+carried 10 nA at typical and 21 nA at fast with its 3 um channel, so the disconnect tripped at two
+to four times I_ph/G, and M9 itself drew its full current for the few hundred ns that join_g took
+to fall. A 6 um channel (about 5 and 11 nA) trips at one to two times I_ph/G. In the first cut the mirror units
+are 0.5 um2 (0.5/1 um), which halves the diode node's capacitance and raises the switching point's
+sigma from about 5.7 to 6.3 mV (kit mismatch figures, input device included), within 8 mV. A
+second PMOS in series with M23 would cut the clear's idle path, which drew 0.40 nA at fast and 70 C,
+and a third NMOS in the nand's pull-down brings that nand's idle current from 0.21 to 0.11 nA.
+
+Figures of the first cut, schematic, one run each with `signoff sim`:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - before
+     - after
+   * - generator charge, typical (energy)
+     - 31.1 fC
+     - 27.1 fC
+   * - generator charge, slow (energy)
+     - 26.6 fC
+     - 24.0 fC
+   * - generator charge, fast (energy)
+     - 44.4 fC
+     - 36.5 fC
+   * - energy, one supply, typical / slow / fast (energy)
+     - 75.2 / 63.8 / 117.8 fJ
+     - 68.3 / 61.3 / 106.9 fJ
+   * - vreset for 4.0 us, typical / slow / fast (energy)
+     - 0.162 / 0.271 / 0.036 V
+     - 0.159 / 0.269 / 0.033 V
+   * - longest event at 1 nA, slow, four samples (stall)
+     - 30.3 to 68.4 ns
+     - 38.0 to 93.1 ns
+   * - rise at 1 V/ms, slow (rise)
+     - 0.99 ns
+     - 0.99 ns
+   * - idle generator, fast (pixel_dark)
+     - 0.79 nA
+     - 0.40 nA
+   * - idle pixel, fast (pixel_dark)
+     - 5.02 nA
+     - 4.63 nA
+   * - switching point at 5 nA, slow / fast (switching)
+     - 0.508 / 0.453 V
+     - 0.499 / 0.442 V
+   * - vreset for 4.0 us, slow / fast (switching)
+     - 0.210 / 0.036 V
+     - 0.206 / 0.033 V
+   * - interval spread at 1 nA, code 21, eight samples (mismatch)
+     - 2.39%, 8 of 8 handshakes
+     - 2.91%, 8 of 8 handshakes
+   * - trimmed interval, slow / fast (trim)
+     - 4.04 us, code 21 / 4.06 us, code 2
+     - 3.98 us, code 21 / 4.01 us, code 2
+
+The slow switching figures and the trim's before the change are from "Feedback into the
+disconnect's middle", and the rest are runs of the circuit before it. At fast the switching bench
+leaves 24.7 mV between the needed vreset and the DAC's bottom (28.0 mV before), just under the
+25 mV that the trim range keeps for mismatch and offset. The idle node at fast drifts up by
+1.08 mV/us instead of 1.20 mV/us, mostly through M6 (66 pA) and the finisher (48 pA).
+
+The smaller mirror costs matching. Over the same eight samples the ratios went from 0.990, 0.976,
+0.990, 1.057, 1.011, 1.004, 1.014 and 1.003 to 0.963, 0.989, 0.977, 1.058, 1.026, 1.000, 1.003
+and 1.006, because every unit's threshold draw grows by the square root of two. The fourth sample's
+tail is the one of "Feedback into the disconnect's middle" and did not move. Eight samples leave
+the forty-sample figure open, and 2.91% is close to the limit. The mirror's own charge fell by
+only 0.25 fC when its units were halved (probe at fast, with the 8 um comparator load both
+times), so units between 0.5 and 1 um2 cost little charge if the forty samples need the margin.
+
+The generator still draws 36.5 fC at fast. What is left there is the input's swing (the finisher's
+9.8 fC, about 12 fF by that charge, of which M8's 0.3 um2 gate is some 4 fF), the clear
+0.8 ns after the event (join_g, clr_b and clr back to their rails, 11 fC between 0.5 and 3 ns after
+the output's fall) and M9 and the mirror before the trip. A smaller M8 needs a larger M9 current
+for the same trip, and a longer M1 or a larger G moves the switching point, which at fast has no
+room left below it.
+
+Three tries were left out:
+
+- M9 at 8 um drew 35.3 fC at fast, but the stall bench at slow reached 115.7 ns (47.7 to 115.7 ns
+  over four samples). With less mirror current at the trip, the input rises more slowly once the
+  disconnect has opened. At 5 um with the finisher at 0.3 um it came to 38.1 fC and 34.6 to
+  77.2 ns.
+- M21 and M22 at 0.3 um instead of 0.13 um raised the clear's idle current at fast and 70 C from
+  0.2 to 1.4 nA (split probe, pixel_dark's circuit), so in this kit the longer NMOS leaks more.
+- The finisher at 0.3 um instead of 0.45 um raised its idle current into the node from 47 to
+  75 pA at fast and 70 C, for no gain in charge.
+
+This generator is a first cut and is not in the pixel. Its stall at slow (93 ns) and its spread
+over eight samples (2.91%) sit just inside their limits on the schematic, the DAC's margin at fast
+drops to 24.7 mV, and on the drawn pixel the stall is already longer than on the schematic
+("Drawn pixel in the row's sign-off"), so it needs the input's wiring cut before it goes in, and
+its devices drawn in the same change.
+
 Lean handshake
 --------------
 
