@@ -5,8 +5,8 @@
 
 .param photo=1n
 
-* code 21, the level that the mismatch bench runs at
-.param level={0.192*vdd}
+* code 27, the level that the mismatch bench runs at
+.param level={0.245*vdd}
 
 vpixel vdd 0 pwl(0 0 1u {vdd})
 vcathode vpd 0 pwl(0 0 1u {vdd})

@@ -1299,3 +1299,48 @@ handshake's pull-ups on separate sources, schematic) rst takes 3.6 fC and rst_b 
 the gates of the node switches and the generator's clear, the latch and its filter 7.6 fC, f 2.4 fC
 and the timer's ramp 1.7 fC. At fast about 8 fC of the 30 fC is the handshake's leakage over the
 4.0 us interval.
+
+Drawn pixel in the row's sign-off
+---------------------------------
+
+With the cell-style drawing ("Cell-style groups in the pixel") and the lean handshake drawn in it,
+the row's configuration names the drawn pixel as a cell with its layout, so every deck that
+instantiates pixel simulates its extraction. pixel_core, which the energy bench uses to split its
+charges, and the row's other blocks stay schematic, and so does the corner list of `make
+crossings`, which takes the same layout key. signoff/pixel.toml keeps DRC, LVS, the layout fault
+and the rise on the drawn pixel. Its energy, reset and dark benches went, because the row's
+configuration now runs them on the same extraction.
+
+Three bench changes came with it:
+
+- signoff maps a probe of a drawn pixel's inner net onto the extraction's flat names only for a
+  pixel at the deck's top level (xpixel.xcore.fire_b becomes xpixel.xcore_fire_b), not for one
+  inside the row (xrow.xcore.xpixel0.xcore.fire_b), so the overlap bench stopped with "no such
+  vector". The row is now oder_row_edge (DAC, buffer, row handshake and the row lines) and eight
+  pixels in oder_row_core, and the overlap bench builds the same row at its top level from the
+  edge and the eight pixels. On the schematic it gives the same figures as before (request delay
+  0.377 ns at typical).
+- On the extraction the join element's path from the row line to col_req_n is slower. With the
+  stand-in's 1.27 ns the join bench at slow found pixel 1 still joining at the top of its 0.64 ns
+  search, and with the top raised to 1.28 ns it found three late handshakes, col_req_n 0.53 ns
+  behind row_ack (t_ra 1.35 ns on the extraction's heavier row line). Two more sg13g2_inv_16 on
+  the stand-in's loaded node give 1.98 ns at slow and a margin of 0.09 ns. One sg13g2_inv_16 and
+  one sg13g2_inv_4 gave 1.75 ns and -0.14 ns, three sg13g2_inv_16 2.28 ns and 0.39 ns (join bench
+  at slow, outside CI). The interface's t_ra is now 1.9 ns at slow.
+- The extracted timer runs about twice as long as the schematic's, because its ramp node carries
+  2.3 fF of wiring beside its 2.1 fF capacitor, so the reset at slow lasts about 100 ns. A pixel
+  that waits for the next acknowledge then did not finish its handshake within the join bench's
+  300 ns, which the bench counted as late. The bench now runs 600 ns after the light comes on.
+
+The DAC keeps its range. The switching bench over the seven corners of `make crossings` on the
+extraction (run outside CI) needs 0.189 V at typical, 0.264 V at slow and 0.095 V at fast for
+4.0 us, about codes 17, 27 and 7, and 0.251 V, 0.040 V, 0.237 V and 0.124 V at slow and cold, fast
+at 70 C and 1.08 V, slow with bcs passives and fast with wcs passives. The closest ends are 33 mV
+above code 0 at fast, 70 C and 1.08 V and 38 mV below code 31 at slow, against the 25 mV that the
+budget keeps. The schematic had needed -0.020 V at fast, 70 C and 1.08 V, because the drawn input's
+wiring raises the switching point.
+
+The generator's stall is longer on the extraction: 85 to 149 ns over six samples at slow (stall
+bench, outside CI) against 30 to 85 ns on the schematic, because the input carries 7.5 fF of
+wiring beside about 5 fF of devices. The stretch row of 100 ns is missed (signoff/pending,
+generator_stall).

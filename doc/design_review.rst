@@ -281,55 +281,55 @@ otherwise.
      - serious
      - The energy bench finds the reset level that gives 4.0 us at 5 nA at its corner and
        1.32 V, and prints it and the interval beside the energy.
-     - energy bench: 75.2, 63.8 and 117.8 fJ on the schematic at 0.162, 0.271 and 0.036 V, each
-       cycle within 0.1% of 4.0 us. The row stays pending at fast.
+     - energy bench on the drawn pixel: 156.8, 146.0 and 196.4 fJ at 0.217, 0.322 and 0.096 V,
+       and the schematic core beside it 67.7, 59.1 and 98.7 fJ at 0.163, 0.271 and 0.037 V, each
+       cycle within 2.5% of 4.0 us. The row stays pending.
    * - H2
      - The drawn pixel draws 369 to 431 fJ an event, its interval and switching point move, and
        the row's sign-off never sees it.
      - blocking
-     - The rows that the specification marks extracted run on the drawn pixel. A compact drawing
-       with short nets is still to come.
-     - signoff/pixel.toml: rise 4.66, 6.29 and 4.34 ns, energy 373, 345 and 443 fJ, reset settling
-       8.09 ns at slow, all extracted. Open: the row's configuration still simulates the schematic,
-       because on the extraction the trim at slow runs past code 31 (design notes, "The drawn
-       pixel in the row's sign-off, tried").
+     - The row's configuration simulates the drawn pixel's extraction in every bench, and the pixel
+       is drawn again as cell-style groups with shorter nets.
+     - signoff/oder.toml on the extraction: rise 2.30, 3.16 and 2.03 ns, reset settling 7.00 ns at
+       slow, the trim on codes 17, 27 and 7. Open: the energy (pending), and the wiring, 61.8 fF on
+       the internal nets against 6 fF on those that swing (drawn_wiring in signoff/pending).
    * - H3
      - The generator stalls at 1 nA and slow when join_g stops half-way, so mismatch turns into
        interval spread (6.54% over forty samples).
      - serious
      - The feedback switch feeds the middle of the capacitor disconnect, so the mirror keeps
        lifting the input once the disconnect opens.
-     - stall bench at slow, six samples: the longest event 30 to 85 ns, against 0.83 to 3.17 us
-       before (run outside CI); mismatch bench: 1.89% over forty samples at code 21.
+     - stall bench at slow, six samples: 30 to 85 ns on the schematic, against 0.83 to 3.17 us
+       before, and 85 to 149 ns on the extraction (generator_stall in signoff/pending); mismatch
+       bench on the extraction, as in the README.
    * - H4
      - Two pixels that fire about 1 ns apart at the acknowledge's edge break the four-phase
        handshake.
      - blocking
-     - A mutual exclusion element against row_req_n, with t_ra of 1.5 ns in the arbiter
-       stand-in, was built and fixed the race in a join bench at every corner, but cost 8 to
-       14 fC an event and twice the CPU time of a mismatch sample, so it is not in.
-     - Open. Mismatch bench at slow: 40 of 40 samples complete. handshake_race in
-       signoff/pending, with four recorded attempts in the design notes. The fourth, a latch
-       whose set is cut by row_req_n at a gate, passed a join bench at every corner (t_ra
-       1.25 ns), but a mismatch sample took 42% more CPU time, which CI cannot take yet.
+     - A join element: a latch set only while row_req_n is high, with a filter, whose grant drives
+       col_req_n, in a handshake rebuilt for fewer swinging nodes (design notes, "Lean
+       handshake"). The arbiter stand-in's row_ack rises t_ra = 1.9 ns after row_req_n at slow.
+     - join bench on the extraction: no late handshake at any corner (README).
    * - H5
      - The row's sign-off costs about 316 CPU-minutes, and CI may run on two cores.
      - blocking
      - xtrtol=7 in the decks with XSPICE elements, a 3.3 MHz strobe for the cosimulation's
-       outputs, and pixels that go dark after the events that the function bench needs.
-     - .ci/run on a clean clone: 177, 187 and 159 CPU-minutes in three runs, 26 to 29 minutes
-       on 8 cores. A mismatch sample still takes 2.7 to 3.1 CPU-minutes against 2.5 (event_cost in
-       signoff/pending).
+       outputs, pixels that go dark after the events that the function bench needs, and a stand-in
+       whose delay comes from one loaded node.
+     - .ci/run on a clean clone, as in the README. An event still costs about 1,140 to 1,220 time
+       points against 600 (event_cost in signoff/pending).
    * - W1
      - The generator's budget was smaller than the sum of its own nodes.
      - blocking
      - The mirror's diode node about 15 fF and the output's load about 2 fF.
-     - Open: the generator draws 31.1, 26.6 and 44.4 fC on the schematic (energy bench).
+     - Open: the generator draws 31.4, 26.6 and 44.9 fC on the schematic core (energy bench). A
+       first cut at 27.1, 24.0 and 36.5 fC is not in (generator_charge in signoff/pending).
    * - W2
      - At fast and 70 C the pixel leaks about 5 nA, against 1 nA.
      - blocking
      - Stacked or long off devices in every idle path of the handshake and the timer.
-     - Open: pixel_dark bench at fast, 5.02 nA (4.23 nA in the handshake), a stretch row.
+     - Open: pixel_dark bench at fast, 2.69 nA on the extraction and 2.73 nA on the schematic core
+       (1.94 nA in the handshake), a stretch row.
    * - W3
      - A finisher that turns on before the disconnect opens cannot hold.
      - serious
@@ -341,10 +341,9 @@ otherwise.
        the ports.
      - serious
      - Arbitrate against row_req_n sensed at a high threshold, and state t_ra for the arbiter.
-     - Open, with H4.
+     - join bench, as H4: the smallest lead of col_req_n over row_ack is positive at every corner.
    * - W5
      - A join bench that sweeps the window in 10 ps steps cannot run in CI.
      - serious
      - A bisection to the edge, then ten runs at 10 ps steps, in one deck.
-     - Open, with H4. The bench built with the first element took 169 to 210 CPU-seconds a
-       corner, and with the fourth attempt 142 to 180 (runs outside CI).
+     - join bench in signoff/oder.toml, 15 runs a corner in about 140 CPU-seconds.

@@ -30,40 +30,42 @@ review of the plan in the design review (both in doc/).
 
 ## Results
 
-The row's sign-off (signoff/oder.toml) simulates the schematic: the leaf cells' xschem netlists
-and the SPICE levels above them. The drawn pixel's own sign-off (signoff/pixel.toml) runs DRC, LVS
-and the rows that the specification marks extracted (rise, energy, reset settling) on the pixel's
-extraction, with the row's other blocks schematic. Every figure below comes from one CI run of
-`.ci/run` on a clean clone (`signoff run` on both configurations), at `method=gear reltol=1e-4
-abstol=1e-15 chgtol=1e-18 rshunt=1e12 xtrtol=7`. The rows that the specification marks extracted
-take their status from the extraction, with the schematic's figures beside them. The extracted
-rows of the pixel configuration were run again with `signoff run signoff/pixel.toml` after the
-cell-style drawing, outside CI, and the CI run's figures for them are replaced. The limits are
-the specification's. Rows that are not met stay in signoff/pending.
+The row's sign-off (signoff/oder.toml) simulates the drawn pixel: in every bench the pixel is the
+extraction of layout/pixel.tcl that signoff makes, while the DAC, the buffer, the row handshake,
+the bench fixtures and the energy bench's split core stay schematic. The drawn pixel's own sign-off
+(signoff/pixel.toml) runs DRC, LVS, a planted layout slip and the generator rise on the pixel alone.
+Every figure in the table comes from the CI run of `.ci/run` on a clean clone named below, at
+`method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 rshunt=1e12 xtrtol=7`, unless the row names
+another run. The rows that the specification marks extracted take their status from the
+extraction, and the schematic's figures beside them come from `signoff sim signoff/oder.toml rise
+reset --schematic` and from the energy bench's schematic core. The limits are the specification's.
+Rows that are not met stay in signoff/pending.
 
 | row (specification) | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| generator rise, 10 to 90% at 1 V/ms, extracted | 5 ns max | 2.25 ns | 3.30 ns | 2.04 ns | rise, pixel | met |
-| generator rise, schematic | (5 ns) | 0.85 ns | 0.99 ns | 0.88 ns | rise | recorded |
-| energy per event at 5 nA, 1.32 V, extracted | 80 fJ max | 171.8 fJ | 158.3 fJ | 226.0 fJ | energy, pixel | pending |
-| energy per event, schematic | (80 fJ) | 75.2 fJ | 63.8 fJ | 117.8 fJ | energy | met at typical and slow, pending at fast |
-| reset level of the energy run, extracted | | 0.217 V | 0.321 V | 0.095 V | energy, pixel | recorded |
-| reset level of the energy run, schematic | | 0.162 V | 0.271 V | 0.036 V | energy | recorded |
-| generator charge per event, schematic | (30 fC) | 31.1 fC | 26.6 fC | 44.4 fC | energy | recorded |
-| handshake charge per event with its timer, schematic | (14 fC) | 25.1 fC | 22.2 fC | 44.7 fC | energy | recorded |
-| photodiode charge per event, beside it | (20 fC) | 20.0 fC | 20.0 fC | 20.0 fC | energy | recorded |
-| reset settling, 1% of the swing, extracted | 10 ns max, slow | | 6.47 ns | | reset, pixel | met |
-| reset settling, schematic | (10 ns) | | 5.21 ns | | reset | met |
+| generator rise, 10 to 90% at 1 V/ms, extracted | 5 ns max | 2.31 ns | 3.16 ns | 2.03 ns | rise | met |
+| generator rise, schematic | (5 ns) | 0.91 ns | 1.10 ns | 0.92 ns | rise, --schematic | recorded |
+| energy per event at 5 nA, 1.32 V, extracted | 80 fJ max | 156.8 fJ | 145.9 fJ | 196.4 fJ | energy | pending |
+| energy per event, schematic core | (80 fJ) | 67.7 fJ | 59.1 fJ | 98.7 fJ | energy | recorded |
+| reset level of the energy run, extracted | | 0.217 V | 0.322 V | 0.096 V | energy | recorded |
+| reset level of the energy run, schematic core | | 0.163 V | 0.271 V | 0.037 V | energy | recorded |
+| generator charge per event, schematic core | (30 fC) | 31.4 fC | 26.6 fC | 44.9 fC | energy | recorded |
+| handshake charge per event with its timer, schematic core | (14 fC) | 19.9 fC | 18.1 fC | 29.9 fC | energy | recorded |
+| reset settling, 1% of the swing, extracted | 10 ns max, slow | | 7.00 ns | | reset | met |
+| reset settling, schematic | (10 ns) | | 5.33 ns | | reset, --schematic | recorded |
 | vreset bump, eight-pixel case | (crosstalk) | | 8.0 mV extracted, 7.2 mV schematic | | reset | recorded |
-| trimmed interval at 5 nA | 3.8 to 4.2 us | 3.99 us, code 12 | 4.04 us, code 21 | 4.05 us, code 2 | trim | met |
-| interval spread at 1 nA, 40 samples | 3% max, slow | | 1.89%, code 21 | | mismatch | met |
-| mismatch yield, 40 samples | 39 of 40, slow | | 40 of 40 | | mismatch | met |
+| trimmed interval at 5 nA | 3.8 to 4.2 us | 4.04 us, code 17 | 4.01 us, code 27 | 4.10 us, code 7 | trim | met |
+| interval spread at 1 nA, 40 samples | 3% max, slow | | SPREAD | | mismatch | met |
+| mismatch yield, 40 samples | 39 of 40, slow | | YIELD | | mismatch | met |
 | dark supply current | 40 uA max, typical | 19.2 uA | | | dark | met |
-| idle pixel at fast and 70 C, extracted (stretch) | (1 nA) | | | 4.97 nA | pixel_dark, pixel | pending |
-| idle pixel at fast and 70 C, schematic | (1 nA) | | | 5.02 nA | pixel_dark | recorded |
+| idle pixel at fast and 70 C, extracted (stretch) | (1 nA) | | | 2.69 nA | pixel_dark | pending |
+| idle pixel at fast and 70 C, schematic core | (1 nA) | | | 2.73 nA | pixel_dark | recorded |
 | buffer phase margin, codes 0 and 31 | 60 deg min | 80.7 deg | 79.2 deg | 81.1 deg | buffer_loop | met |
 | row function, pixels ok | 8, typical | 8 | | | function | met |
 | row function at every corner | 8 | 8 | 8 | 8 | function | met |
+| join: late handshakes (the project's row) | 0 | 0 | 0 | 0 | join | met |
+| join: lead of col_req_n over row_ack | 0 ns min | 0.755 ns | 0.091 ns | 0.545 ns | join | met |
+| join: t_ra of the arbiter stand-in | (1.9 ns at slow) | 1.27 ns | 1.98 ns | 0.84 ns | join | recorded |
 | model agreement | 3% max | | | | model | not built |
 | rate linearity (stretch) | 10% max | | | | linearity | not built |
 | logic bench and reset test | 0 failures | | | | logic | not built |
@@ -71,18 +73,27 @@ the specification's. Rows that are not met stay in signoff/pending.
 
 The energy is what the pixel draws from its one supply over one cycle, from its second request to
 its third, at the reset level that gives 4.0 us at 5 nA and 1.32 V at that corner. The bench finds
-that level itself and prints it (vreset_v) and the cycle's interval (interval_us, within 2% of
+that level itself and prints it (vreset_v) and the cycle's interval (interval_us, within 1% of
 4.0 us) beside energy_fj. It then repeats the search on the schematic core, whose generator and
-handshake have their own supplies, and prints their charges apart. The drawn pixel's internal nets
-carry about 63 fF of wiring, so its energy is two to three times the schematic's. At fast and 70 C the
-handshake leaks about 4.2 nA (pixel_dark bench), which costs about 17 fC over the 4.0 us interval,
-and the schematic misses the row there.
+handshake have their own supplies, and prints their charges apart. The drawn pixel's 31 internal
+nets carry 61.8 fF of wiring summed per net, 7.5 fF of it on the generator input (`signoff
+extract`), against 6 fF on the nets that swing in the plan, so the drawn pixel draws two to two and
+a half times the schematic's energy. The schematic core itself meets 80 fJ at every corner. Its
+generator draws 31 to 45 fC against 30 fC and its handshake 18 to 30 fC against 14 fC.
+
+Two pixels that fire close together at the acknowledge's edge are decided once by a join element:
+a latch that an event sets only while row_req_n is still high, with a filter, whose grant drives
+col_req_n and the reset latch (design notes, "Lean handshake"). The row's interface asks that
+row_ack rise no sooner than t_ra = 1.9 ns after row_req_n falls at slow, the drawn pixel's path
+from the row line to col_req_n with the element's wait. The arbiter stand-in in the benches is
+row_req_n inverted through kit cells with that delay. The join bench fires two pixels a delta
+apart, bisects to the delta where the second stops joining and runs ten more at 10 ps steps around
+it. No run at any corner has a late or broken handshake.
 
 Beside the rows, the directed overlap case (overlap bench) has pixel 1 fire inside pixel 0's
-acknowledge. At typical, slow and fast both complete their handshakes, and pixel 1 requests 0.38,
-0.68 and 0.26 ns after row_ack falls. The stall bench times one pixel's events at 1 nA from join_g
-120 mV below vdd to the output's fall: the longest takes 30 to 85 ns over six samples at slow
-(a stretch row of the project's, 100 ns).
+acknowledge. At typical, slow and fast both complete their handshakes, and pixel 1 requests 1.07,
+1.92 and 0.72 ns after row_ack falls. The stall bench times one pixel's events at 1 nA from join_g
+120 mV below vdd to the output's fall. STALL
 
 The dark current splits into 11.9 uA of buffer, 5.0 uA of string and 2.3 uA of the pixel column,
 most of it the pixels' bias branches in row_handshake (dark bench, typical). In the eight-pixel reset
@@ -90,28 +101,17 @@ case the first pixel to fire takes the acknowledge and the others wait for the n
 handshake rule requires. The reset bench counts them as unsettled_all (7 at slow) and records the
 bump of vreset over that acknowledge.
 
-The mismatch figures come from the forty samples at code 21, the code of the trim run at slow. The
+The mismatch figures come from the forty samples at code 27, the code of the trim run at slow. The
 generator's feedback enters the middle of the capacitor disconnect, which ends the stall that made
-some generators wait 0.7 to 3.2 us at 1 nA and 1.08 V after their node had passed the switching
-point (design notes, "Stalled events at 1 nA and slow" and "Feedback into the disconnect's
-middle"). Before that change forty samples spread by 6.54%. A race at the acknowledge's edge
-remains in the handshake (signoff/pending, handshake_race). No sample failed on it in this run, but
-a mismatch sample failed on it once with other solver settings. A join element whose set is cut by
-row_req_n closed the race in a join bench at every corner, but a mismatch sample took 42% more CPU
-time with it, more than CI can take, so it waits for cheaper events (design notes, "Join element
-with a set cut by the row line, tried").
+some generators wait 0.7 to 3.2 us at 1 nA and 1.08 V (design notes, "Stalled events at 1 nA and
+slow" and "Feedback into the disconnect's middle").
 
 The drawn pixel (layout/pixel.tcl, 20 um pitch, abutted as eight by layout/pixel_row.tcl) passes DRC
-and LVS in `signoff run signoff/pixel.toml` and catches a planted layout slip (a mirror dummy's gate
-drawn on the mirror's gate line, tests/faults) by LVS. The handshake, the generator's logic and the
-integrator are drawn like standard cells, a pmos row over an nmos row with shared gate lines, and
-the pixel's internal nets carry about 63 fF of wiring in all, 7.5 fF on rst and on the generator
-input, against 2 fF a net and 6 fF in all in the plan (design notes, "Cell-style groups in the
-pixel"). The
-row's configuration does not simulate it yet. The trim on the drawing before this one ran out of
-the DAC's range at slow (design notes, "The drawn pixel in the row's sign-off, tried"), and the
-trim has not been run on this one. doc/pixel_layout.png and doc/pixel_row_layout.png are
-drawn from the GDS by `$PYTHON_EXE tools/plot_layout.py`.
+and LVS and catches a planted layout slip (a mirror dummy's gate drawn on the mirror's gate line,
+tests/faults) by LVS. Each block is a cell-style group, a pmos row and an nmos row with shared gate
+lines and shared diffusion (design notes, "Cell-style groups in the pixel"). The pixel is 614 um2.
+doc/pixel_layout.png and doc/pixel_row_layout.png are drawn from the GDS by `$PYTHON_EXE
+tools/plot_layout.py`.
 
 ![pixel layout](doc/pixel_layout.png)
 
@@ -119,21 +119,15 @@ drawn from the GDS by `$PYTHON_EXE tools/plot_layout.py`.
 
 Corner crossings beyond the three sign-off corners (slow and fast with the other supply and
 temperature ends, and with the opposite resistor and capacitor corners) run outside CI with `make
-crossings` (rise, energy, dark, buffer_loop, switching and leakage benches). The switching bench
-finds the reset level that gives 4.0 us at 5 nA on the schematic: 0.134 V at typical (DAC 0.007 to
-0.337 V), 0.210 V at slow (0.006 to 0.303 V) and 0.036 V at fast (0.008 to 0.371 V), codes 11.9,
-21.3 and 2.4. The crossings need 0.192 V at slow and cold, 0.171 V at slow with bcs passives and
-0.076 V at fast with wcs passives (codes 19.3, 17.1 and 5.8). At fast, 70 C and 1.08 V the pixel
-needs -0.020 V, below code 0 (signoff/pending). The buffer's phase margin at codes 0 and 31 is
-77.8 to 82.6 degrees over all seven corners. The node's whole leakage with the reset switch off is
-20.8 pA at typical and 44.1 pA at fast (leakage bench).
+crossings` (rise, energy, dark, buffer_loop, switching and leakage benches), on the drawn pixel as in
+the row's sign-off. The switching bench finds the reset level that gives 4.0 us at 5 nA: 0.189 V at
+typical (DAC 0.007 to 0.337 V), 0.264 V at slow (0.006 to 0.303 V) and 0.095 V at fast (0.008 to
+0.371 V), about codes 17, 27 and 7. The crossings need 0.251 V at slow and cold, 0.040 V at fast,
+70 C and 1.08 V, 0.237 V at slow with bcs passives and 0.124 V at fast with wcs passives, all inside
+the DAC's range with at least 33 mV to spare (one `signoff sim tools/crossings_corners.toml
+switching` run on the drawing of this commit).
 
-The CI run took 26 minutes on 8 cores and 159 CPU-minutes, inside the budget of 200 (earlier
-clean-clone runs of the same circuit and benches took 177 and 187 on a more loaded machine). Its
-runs took, in CPU-minutes a run: a mismatch sample 2.7, a trim run 5.2 to 5.6, a function run 3.9
-to 4.9, an energy run 1.2 to 1.9, the reset run 2.2 (schematic) and 1.6 (extracted), and the rest
-under one. An event still costs about 1,100 to 1,200 time points on one pixel, against the plan's
-600 (design notes, "Cost of the row's sign-off" and "Solver options and the cost of an event").
+CPU
 
 ## Set-up and use
 
