@@ -1344,3 +1344,47 @@ The generator's stall is longer on the extraction: 85 to 149 ns over six samples
 bench, outside CI) against 30 to 85 ns on the schematic, because the input carries 7.5 fF of
 wiring beside about 5 fF of devices. The stretch row of 100 ns is missed (signoff/pending,
 generator_stall).
+
+The mismatch bench now runs at code 27 and the stall bench at its level (0.245 vdd), the trim's
+code at slow on the drawn pixel, where both had run at code 21, the schematic's. The smaller swing
+at code 27 widens the spread: the same forty samples gave 1.93% at code 21 (CI run on 0e5ffd5) and 2.49% at code 27.
+The trim bench at slow runs 72 us instead of 68 us, because its search ends near 62.3 us and the
+trimmed interval needs the event after that.
+
+The row's sign-off on the drawn pixel, from the CI run on commit 2587b56 (the schematic's rise and
+reset from `signoff sim signoff/oder.toml rise reset --schematic`):
+
+=====================================  ==================  ==================  ==================
+figure                                 typical             slow                fast
+=====================================  ==================  ==================  ==================
+generator rise, extracted (schematic)  2.31 (0.91) ns      3.16 (1.10) ns      2.03 (0.92) ns
+energy per event at 1.32 V, extracted  156.8 fJ            145.9 fJ            196.4 fJ
+reset level for 4.0 us, extracted      0.217 V             0.322 V             0.096 V
+reset settling, extracted (schematic)                      7.00 (5.33) ns
+trim                                   code 17, 4.04 us    code 27, 4.01 us    code 7, 4.10 us
+spread and yield, 40 samples                               2.49%, 40 of 40
+join, late handshakes and margin       0, 0.755 ns         0, 0.091 ns         0, 0.545 ns
+overlap, request after row_ack falls   1.07 ns             1.92 ns             0.72 ns
+idle pixel at 70 C                                                             2.69 nA
+=====================================  ==================  ==================  ==================
+
+CPU-minutes of the row's sign-off before the drawn pixel went in (on the schematic, without the
+join element and its bench; the benches from the CI run on 70e54ba, the whole from the one on
+a678b1b) and in this CI run:
+
+======================  ==========  ==========
+benches                 before      after
+======================  ==========  ==========
+mismatch, 40 samples    107         120
+trim, 3 runs            16.2        20.9
+function, 3 runs        13.3        15.2
+join, 3 runs            none        6.7
+energy, 3 runs          4.3         5.0
+overlap, 3 runs         2.1         2.5
+reset                   2.2         2.1
+stall, 6 samples        1.2         1.3
+whole of .ci/run        153         181
+======================  ==========  ==========
+
+The pixel's own configuration lost its energy and reset runs (4.6 and 1.6 CPU-minutes before).
+

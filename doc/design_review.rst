@@ -283,7 +283,7 @@ otherwise.
        1.32 V, and prints it and the interval beside the energy.
      - energy bench on the drawn pixel: 156.8, 146.0 and 196.4 fJ at 0.217, 0.322 and 0.096 V,
        and the schematic core beside it 67.7, 59.1 and 98.7 fJ at 0.163, 0.271 and 0.037 V, each
-       cycle within 2.5% of 4.0 us. The row stays pending.
+       cycle within 1% of 4.0 us. The row stays pending.
    * - H2
      - The drawn pixel draws 369 to 431 fJ an event, its interval and switching point move, and
        the row's sign-off never sees it.

@@ -13,8 +13,8 @@ two-stage Miller buffer set the level that every pixel resets to, and a SystemVe
                tap 23 ──vsource──┐                        │
         ┌─────────────── pixel 0 … pixel 7 ───┴───────────┴──────────────┐
  pd[k] ─┤ integrator ──node──► event_generator ──fire──► pixel_handshake │
-        │ C_int 45 fF, stacked  current feedback,         request, drive │
-        │ reset switch, dummy   capacitor disconnect      and reset latch│
+        │ C_int 45 fF, stacked  current feedback,         join element,  │
+        │ reset switch, dummy   capacitor disconnect      reset latch    │
         └──────────────────────────────────────────────────────┬─────────┘
                   row_req_n (wired-OR), col_req_n[k], row_ack, reset
                                                                 │
@@ -55,8 +55,8 @@ Rows that are not met stay in signoff/pending.
 | reset settling, schematic | (10 ns) | | 5.33 ns | | reset, --schematic | recorded |
 | vreset bump, eight-pixel case | (crosstalk) | | 8.0 mV extracted, 7.2 mV schematic | | reset | recorded |
 | trimmed interval at 5 nA | 3.8 to 4.2 us | 4.04 us, code 17 | 4.01 us, code 27 | 4.10 us, code 7 | trim | met |
-| interval spread at 1 nA, 40 samples | 3% max, slow | | SPREAD | | mismatch | met |
-| mismatch yield, 40 samples | 39 of 40, slow | | YIELD | | mismatch | met |
+| interval spread at 1 nA, 40 samples | 3% max, slow | | 2.49%, code 27 | | mismatch | met |
+| mismatch yield, 40 samples | 39 of 40, slow | | 40 of 40 | | mismatch | met |
 | dark supply current | 40 uA max, typical | 19.2 uA | | | dark | met |
 | idle pixel at fast and 70 C, extracted (stretch) | (1 nA) | | | 2.69 nA | pixel_dark | pending |
 | idle pixel at fast and 70 C, schematic core | (1 nA) | | | 2.73 nA | pixel_dark | recorded |
@@ -93,7 +93,9 @@ it. No run at any corner has a late or broken handshake.
 Beside the rows, the directed overlap case (overlap bench) has pixel 1 fire inside pixel 0's
 acknowledge. At typical, slow and fast both complete their handshakes, and pixel 1 requests 1.07,
 1.92 and 0.72 ns after row_ack falls. The stall bench times one pixel's events at 1 nA from join_g
-120 mV below vdd to the output's fall. STALL
+120 mV below vdd to the output's fall: the longest takes 85 to 149 ns over six samples at slow
+on the drawn pixel, against 30 to 85 ns on the schematic, and misses the project's stretch row of
+100 ns (signoff/pending, generator_stall), because the generator input carries 7.5 fF of wiring.
 
 The dark current splits into 11.9 uA of buffer, 5.0 uA of string and 2.3 uA of the pixel column,
 most of it the pixels' bias branches in row_handshake (dark bench, typical). In the eight-pixel reset
@@ -127,7 +129,13 @@ typical (DAC 0.007 to 0.337 V), 0.264 V at slow (0.006 to 0.303 V) and 0.095 V a
 the DAC's range with at least 33 mV to spare (one `signoff sim tools/crossings_corners.toml
 switching` run on the drawing of this commit).
 
-CPU
+The CI run on commit 2587b56, whose circuit and benches are those described here, took 25.7
+minutes on 8 cores and 181 CPU-minutes, inside the budget of 200. Its runs took, in CPU-minutes: the forty
+mismatch samples 120 (2.4 to 3.5 a sample), the trim runs 20.9 (6.7 to 7.4 each), the function runs
+15.2 (4.5 to 5.5 each), the join runs 6.7 (2.2 to 2.3 each), the energy runs 5.0, overlap 2.5, the
+reset run 2.1, and the rest under 1.5 each. An event still costs about 1,140 to 1,220 time points on
+one pixel, against the plan's 600 (design notes, "Cost of the row's sign-off", "Solver options and
+the cost of an event" and "Lean handshake").
 
 ## Set-up and use
 
@@ -141,15 +149,16 @@ On a fresh machine, from the project root:
 
 | command | what it does |
 |---|---|
-| `make row` | builds the netlists and the trim logic, runs the whole row at the typical corner (function, trim and dark benches) and prints their table, in about 7 minutes on 3 cores (12 CPU-minutes) |
+| `make row` | builds the netlists and the trim logic, runs the whole row at the typical corner (function, trim and dark benches) and prints their table, in about 8 minutes on 3 cores (13 CPU-minutes) |
 | `make test` | installs pytest if needed, then runs the tests of the measurement scripts and the Icarus testbench of trim_sar |
 
 Other targets: `make netlists`, `make logic`, `make layout` (the pixel and its row of eight as GDS,
 and the netlist that LVS compares), `make sim BENCH=reset CORNER=slow`, `make crossings`, and `make
 signoff`, which runs `signoff run signoff/oder.toml` over every corner (about 25 minutes on 8 cores
-and 160 to 190 CPU-minutes, two thirds of it in the forty mismatch samples); `signoff run
-signoff/pixel.toml` signs off the drawn pixel and its extracted rows in about 4 minutes. CI (.ci/run) builds everything from source, runs `make test`, runs `signoff
-run` on every configuration in signoff/ and prints signoff/pending.
+and about 180 CPU-minutes, two thirds of it in the forty mismatch samples). `signoff run
+signoff/pixel.toml` signs off the drawn pixel (DRC, LVS, the layout slip and the rise) in about a
+minute. CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on every
+configuration in signoff/ and prints signoff/pending.
 
 ## Layout of the repository
 
