@@ -1300,14 +1300,27 @@ the gates of the node switches and the generator's clear, the latch and its filt
 and the timer's ramp 1.7 fC. At fast about 8 fC of the 30 fC is the handshake's leakage over the
 4.0 us interval.
 
+The lean handshake is drawn in the same cell style, in its own procedure only. Its columns run from
+the col_req_n driver and the reset latch over the timer to the event latch, the set stage and the
+fire_b and ack inputs, with pmos and nmos of fire_b, both ack pairs, req_n, f, e, both e_b pairs,
+rst, rst_b, g and rst_g on shared poly lines. Its channel holds five lanes instead of seven, which
+takes 1.2 um off the pixel's height (20 x 30.72 um, 614.4 um2). From `signoff extract`, summed per
+net: g 3.54 fF, e_b 3.03, e 2.35, t 2.30 and f 1.66 fF, against e 5.33, e_b 3.20 and t 2.96 fF in
+the compact drawing, and rst 6.35 and rst_b 6.49 fF, which still cross to the generator. Most of g,
+e_b, e and t sits in stubs across the 3.5 um channel. A spacer between t and g took g to 3.30 fF but
+raised e, e_b and fire_b, and was left out. Three slips were met: the rst_b crossing's metal2 pad
+landed on a stub of the generator's channel (the group now starts at 2.4 um), the e lane then
+clashed with the fixed fire_b lane (lanes reassigned), and the timer's strap came within 0.42 um of
+a rail via1 (moved 0.4 um), the last caught by the script's own spacing check.
+
 Drawn pixel in the row's sign-off
 ---------------------------------
 
 With the cell-style drawing ("Cell-style groups in the pixel") and the lean handshake drawn in it,
 the row's configuration names the drawn pixel as a cell with its layout, so every deck that
 instantiates pixel simulates its extraction. pixel_core, which the energy bench uses to split its
-charges, and the row's other blocks stay schematic, and so does the corner list of `make
-crossings`, which takes the same layout key. signoff/pixel.toml keeps DRC, LVS, the layout fault
+charges, and the row's other blocks stay schematic. The corner list of `make crossings` takes the
+same layout key. signoff/pixel.toml keeps DRC, LVS, the layout fault
 and the rise on the drawn pixel. Its energy, reset and dark benches went, because the row's
 configuration now runs them on the same extraction.
 

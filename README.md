@@ -78,8 +78,9 @@ that level itself and prints it (vreset_v) and the cycle's interval (interval_us
 handshake have their own supplies, and prints their charges apart. The drawn pixel's 31 internal
 nets carry 61.8 fF of wiring summed per net, 7.5 fF of it on the generator input (`signoff
 extract`), against 6 fF on the nets that swing in the plan, so the drawn pixel draws two to two and
-a half times the schematic's energy. The schematic core itself meets 80 fJ at every corner. Its
-generator draws 31 to 45 fC against 30 fC and its handshake 18 to 30 fC against 14 fC.
+a half times the schematic's energy. The schematic core meets 80 fJ at typical and slow but not at
+fast (98.7 fJ). Its generator draws 31 to 45 fC against 30 fC and its handshake 18 to 30 fC against
+14 fC.
 
 Two pixels that fire close together at the acknowledge's edge are decided once by a join element:
 a latch that an event sets only while row_req_n is still high, with a filter, whose grant drives
@@ -94,7 +95,7 @@ Beside the rows, the directed overlap case (overlap bench) has pixel 1 fire insi
 acknowledge. At typical, slow and fast both complete their handshakes, and pixel 1 requests 1.07,
 1.92 and 0.72 ns after row_ack falls. The stall bench times one pixel's events at 1 nA from join_g
 120 mV below vdd to the output's fall: the longest takes 85 to 149 ns over six samples at slow
-on the drawn pixel, against 30 to 85 ns on the schematic, and misses the project's stretch row of
+on the drawn pixel, against 30 to 85 ns on the schematic pixel at the level of code 21, and misses the project's stretch row of
 100 ns (signoff/pending, generator_stall), because the generator input carries 7.5 fF of wiring.
 
 The dark current splits into 11.9 uA of buffer, 5.0 uA of string and 2.3 uA of the pixel column,
