@@ -34,8 +34,7 @@ xcore vdd_generator vdd_handshake 0 node vreset vsource vbias ack rst_g req_n co
 .control
 * The interval is close to linear in the reset level. For each part, runs at a low and a high
 * level give the level for 4.0 us by a straight line, and the measured cycle then runs there. At
-* fast the schematic needs a little less than the low level and the extraction at slow a little
-* more than the high one. If the cycle is more than 2% off 4.0 us, a secant step follows.
+* fast the schematic needs a little less than the low level. If the cycle is more than 2% off 4.0 us, a secant step follows.
 * Every run makes a new plot, so values that outlive a run are kept in variables.
 set tolerance = 0.02
 foreach part 1 2

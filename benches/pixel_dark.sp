@@ -3,8 +3,9 @@
 .include $ROOT/netlist/pixel.spice
 .include $ROOT/benches/pixel_fixture.spice
 
-* The trimmed level at fast is near the DAC's bottom, and a low level keeps the node's leakage
-* from carrying it to the switching point during the hold.
+* The schematic's trimmed level at fast. A low level keeps the node's leakage from carrying it to
+* the switching point during the hold. The drawn pixel trims to 0.096 V there, where the mirror
+* feeds the node more, and a hold at that level has not been run.
 .param hold_level=0.036
 
 * pixel with one supply, the drawn one in the sign-off

@@ -26,7 +26,7 @@ iextra7 vpd pd7 pwl(0 0 5u 0 5.001u 3n)
 .save v(vdd) v(row_ack) v(vreset) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
 
 .control
-* At slow the eight pixels fire near 9.7 us on the schematic and near 12.1 us on the drawn pixel's
+* At slow the eight pixels fire near 9.7 us on the schematic and near 10.6 us on the drawn pixel's
 * extraction, whose input wiring joins the node while it integrates. The vreset bump is read until
 * 200 ns after row_ack falls.
 tran 10n 17u 0 50n
