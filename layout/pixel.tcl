@@ -54,13 +54,16 @@ proc chain {row args} {
   dict lappend rows $row $args
 }
 
-# Integrator: reset switches, the node's half-size dummy and the leakage guard of mid
+# Integrator: reset switches, the node's half-size dummy and the leakage guard of mid. The
+# vreset side of the stack is three fingers (i_m2, i_m5, i_m6), added on the group's left so
+# that the node's columns and the generator stay where they were.
 proc integrator {} {
   set switch_w 0.3
   set dummy_w 0.15
   set l 0.13
   cell g_p g_n \
-    {- mid} [list - [list i_m4 rst_b $dummy_w $l]] {- vreset} [list - [list i_m2 rst $switch_w $l]] {- mid} \
+    {- mid} [list - [list i_m4 rst_b $dummy_w $l]] {- vreset} [list - [list i_m6 rst $switch_w $l]] {- mid} \
+    [list - [list i_m5 rst $switch_w $l]] {- vreset} [list - [list i_m2 rst $switch_w $l]] {- mid} \
     [list - [list i_m1 rst $switch_w $l]] {- node} [list - [list i_m3 rst_b $dummy_w $l]] {- node}
 }
 
@@ -441,7 +444,7 @@ foreach item $floorplan {
 set diffusion_column [expr {$contact + 2 * $gate_to_contact}]
 
 # Left end of each group, where no crossing lands beside a stub or a via of its own
-set cell_start {hs_p 2.4 g_p 2.88}
+set cell_start {hs_p 2.4 g_p 1.74}
 set gate_x {}
 set rail_vias {}
 set lane_x {}

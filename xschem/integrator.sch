@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=node}
 C {lab_pin.sym} -20 260 0 0 {name=l4 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 290 0 1 {name=l5 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 260 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {minimum L, two in series: about 0.5 ns on 65 fF at slow} -40 305 0 0 0.15 0.15 {}
+T {minimum L, one finger, so that the node carries no more junction} -40 305 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 280 230 0 1 {name=l7 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 240 260 0 0 {name=l8 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 280 290 0 1 {name=l9 sig_type=std_logic lab=vreset}
 C {lab_pin.sym} 280 260 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {stacked to cut leakage at fast and 70 C} 220 305 0 0 0.15 0.15 {}
+T {stacked to cut leakage at fast and 70 C, three fingers with M5 and M6 to settle in 10 ns at code 31 at slow} 220 305 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -47,3 +47,19 @@ C {lab_pin.sym} 760 260 0 0 {name=l16 sig_type=std_logic lab=rst_b}
 C {lab_pin.sym} 800 290 0 1 {name=l17 sig_type=std_logic lab=vreset}
 C {lab_pin.sym} 800 260 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {holds the middle at vreset while the switch is off, so the switches' injection cannot pull it below vss} 740 305 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1060 230 0 1 {name=l19 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1020 260 0 0 {name=l20 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1060 290 0 1 {name=l21 sig_type=std_logic lab=vreset}
+C {lab_pin.sym} 1060 260 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {second finger of M2} 1000 305 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1320 230 0 1 {name=l23 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1280 260 0 0 {name=l24 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1320 290 0 1 {name=l25 sig_type=std_logic lab=vreset}
+C {lab_pin.sym} 1320 260 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {third finger of M2} 1260 305 0 0 0.15 0.15 {}
