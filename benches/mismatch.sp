@@ -4,7 +4,7 @@
 .include $ROOT/benches/row_fixture.spice
 
 * Trimming inside each sample would triple its CPU time, so the row runs at the code that the trim
-* bench landed on at slow: code 27, interval 4.01 us (trim bench, slow corner, drawn pixel).
+* bench landed on at slow: code 27, interval 4.02 us (trim bench, slow corner, drawn pixel).
 .param code=27
 .param light=1n
 
@@ -31,8 +31,8 @@ xevent7 vpd pd7 col_req_n7 reset event_limit light={light}
 + v(col_req_n5) v(col_req_n6) v(col_req_n7) v(code0) v(code1) v(code2) v(code3) v(code4)
 
 .control
-* At slow and code 27 the pixels first fire 16.0 to 17.1 us after the release at 11 us (mismatch
-* bench, eight samples, drawn pixel), so the run leaves room for a first interval of 34 us.
+* At slow and code 27 the pixels first fire 15.3 to 18.1 us after the release at 11 us (mismatch
+* bench, forty samples, drawn pixel), so the run leaves room for a first interval of 34 us.
 tran 10n 45u 0 50n
 set wr_singlescale
 set wr_vecnames

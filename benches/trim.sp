@@ -21,7 +21,7 @@ xloop vdd 0 col_req_n0 code4 code3 code2 code1 code0 start done seen range_error
 + v(vreset) v(xrow.xcore.xedge.vdac)
 
 .control
-* At slow the search ends near 62.3 us at code 27 on the drawn pixel, and the trimmed interval needs
+* At slow the search ends near 62.4 us at code 27 on the drawn pixel, and the trimmed interval needs
 * the event after it.
 tran 10n 72u 0 50n
 

@@ -1401,3 +1401,39 @@ whole of .ci/run        153         181
 
 The pixel's own configuration lost its energy and reset runs (4.6 and 1.6 CPU-minutes before).
 
+
+Reset settling at the trim's code at slow
+-----------------------------------------
+
+The reset bench holds code 18 (0.166 vdd) at every corner and measures the first acknowledge
+after the global reset's release, while vreset is still below its level. At slow the trim lands
+on code 27, near the top of the DAC's range, where the two stacked 0.3/0.13 um switches driven by
+rst have the least gate drive. The reset_trimmed bench holds code 27 and measures an acknowledge
+once vreset has settled: on the drawn pixel with one finger a side the node took 10.83 ns to enter
+1% of its swing (extracted, slow), against 10 ns. rst reaches 90% of vdd about 1.7 ns after
+row_ack, and the node then settles with a time constant of about 1.9 ns.
+
+A first try drew both switches as two fingers of 0.3 um. It settled in 6.46 ns at code 27 and
+7.83 ns at code 31 (extracted, slow), but the node's own switch added about 1.2 fF of junction
+and wiring to the node. The trim at slow moved to code 28, and the spread over the forty samples
+at code 27 rose to 3.07% against 3% (its sign-off run, not committed on main). One-pixel runs of
+150 samples at slow, each taking the interval between a pixel's second and third events at the
+level 0.2743 V (stall bench's pixel, outside CI), gave 2.95 +- 0.18% on the pixel with one finger
+a side and 3.32 +- 0.20% on this try, so the rise is real, and the forty-sample figure moves by
+about 0.35 points with the draw.
+
+The fix keeps the node's switch M1 at one finger, so the node carries no more junction, and puts
+two more fingers (M5 and M6) in parallel with M2 on vreset's side, drawn on the integrator
+group's left so that the node's columns and the generator stay where they were. The middle node
+now reaches vreset through a third of the resistance. In the sign-off run on commit d926928
+(extracted, slow) the node settles in 7.87 ns at code 27 and 5.35 ns in the reset bench at code
+18, and 9.69 ns at code 31 (`signoff sim signoff/oder.toml reset_trimmed --at code=31`); the
+schematic gives 6.09 and 3.88 ns. The wiring of the 31 internal nets went from 61.8 to 63.0 fF
+(rst 6.9 fF, rst_b 6.7 fF), the energy from 156.8, 145.9 and 196.4 fJ to 158.4, 148.4 and
+200.3 fJ at typical, slow and fast, and the idle pixel stays at 2.69 nA. The spread over the
+forty samples is 2.20%, and the stall bench's nominal run at slow gives 117.25 ns against 117.34.
+The added devices change the order in which the kit draws mismatch, so the six stall samples are
+new draws (92.6 to 193.3 ns against 85.3 to 148.7 ns); sixty samples give a mean of 130 ns
+against 127 ns on the pixel with one finger a side, within the draws' scatter (3 and 5 of the 60
+did not finish, stall_bench_samples in signoff/pending). A mismatch sample at slow costs about
+8% more CPU time (two samples, 411 against 379 CPU-seconds, outside CI).

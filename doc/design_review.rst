@@ -74,11 +74,12 @@ Findings on the plan
    * - R8
      - A long-channel reset switch cannot settle in 10 ns at slow.
      - serious
-     - Two stacked minimum-length switches of W 0.3 um.
-     - reset bench at slow (5.2 ns). The leakage bench of `make crossings` gives the node's whole
-       leakage with the switch off, 44.1 pA at fast. A DC operating point at fast and 70 C, run
-       outside the sign-off with the node at 0.18 V, puts 2.0 pA through the switch itself; the
-       whole node stays open (signoff/pending, node_leakage).
+     - Two stacked minimum-length switches of W 0.3 um, the one on vreset's side three fingers
+       (H6).
+     - reset bench at slow, 5.35 ns at code 18, and reset_trimmed bench at code 27, 7.87 ns, on
+       the extraction. The leakage bench of `make crossings` gives the node's whole leakage with
+       the switch off, 40.9 pA at fast; the whole node stays open (signoff/pending,
+       node_leakage).
    * - R9
      - The string and the buffer exceed their budgets at fast.
      - minor
@@ -263,8 +264,8 @@ Findings on the drawn pixel
 ---------------------------
 
 The repaired pixel and its drawing were reviewed on their own runs (H1 to H5), and the revised
-plan once more (W1 to W5). Figures are from the CI run named in the README unless a row says
-otherwise.
+plan once more (W1 to W5); H6 was found by the reset_trimmed bench. Figures are from the sign-off
+run named in the README unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -281,8 +282,8 @@ otherwise.
      - serious
      - The energy bench finds the reset level that gives 4.0 us at 5 nA at its corner and
        1.32 V, and prints it and the interval beside the energy.
-     - energy bench on the drawn pixel: 156.8, 146.0 and 196.4 fJ at 0.217, 0.322 and 0.096 V,
-       and the schematic core beside it 67.7, 59.1 and 98.7 fJ at 0.163, 0.271 and 0.037 V, each
+     - energy bench on the drawn pixel: 158.4, 148.4 and 200.3 fJ at 0.218, 0.323 and 0.097 V,
+       and the schematic core beside it 68.5, 60.9 and 100.3 fJ at 0.163, 0.272 and 0.037 V, each
        cycle within 1% of 4.0 us. The row stays pending.
    * - H2
      - The drawn pixel draws 369 to 431 fJ an event, its interval and switching point move, and
@@ -290,8 +291,8 @@ otherwise.
      - blocking
      - The row's configuration simulates the drawn pixel's extraction in every bench, and the pixel
        is drawn again as cell-style groups with shorter nets.
-     - signoff/oder.toml on the extraction: rise 2.30, 3.16 and 2.03 ns, reset settling 7.00 ns at
-       slow, the trim on codes 17, 27 and 7. Open: the energy (pending), and the wiring, 61.8 fF on
+     - signoff/oder.toml on the extraction: rise 2.31, 3.16 and 2.03 ns, reset settling 5.35 ns at
+       slow, the trim on codes 17, 27 and 7. Open: the energy (pending), and the wiring, 63.0 fF on
        the internal nets against 6 fF on those that swing (drawn_wiring in signoff/pending).
    * - H3
      - The generator stalls at 1 nA and slow when join_g stops half-way, so mismatch turns into
@@ -300,7 +301,7 @@ otherwise.
      - The feedback switch feeds the middle of the capacitor disconnect, so the mirror keeps
        lifting the input once the disconnect opens.
      - stall bench at slow, six samples: 30 to 85 ns on the schematic, against 0.83 to 3.17 us
-       before, and 85 to 149 ns on the extraction (generator_stall in signoff/pending); mismatch
+       before, and 93 to 193 ns on the extraction (generator_stall in signoff/pending); mismatch
        bench on the extraction, as in the README.
    * - H4
      - Two pixels that fire about 1 ns apart at the acknowledge's edge break the four-phase
@@ -316,13 +317,19 @@ otherwise.
      - xtrtol=7 in the decks with XSPICE elements, a 3.3 MHz strobe for the cosimulation's
        outputs, pixels that go dark after the events that the function bench needs, and a stand-in
        whose delay comes from one loaded node.
-     - .ci/run on a clean clone, as in the README. An event still costs about 1,140 to 1,220 time
+     - .ci/run on a clean clone, as in the README. An event still costs about 1,140 to 1,230 time
        points against 600 (event_cost in signoff/pending).
+   * - H6
+     - At code 27, the trim's code at slow, with vreset settled, the node took 10.83 ns to
+       settle.
+     - serious
+     - The switch on vreset's side is three fingers of 0.3 um.
+     - reset_trimmed bench at slow: 7.87 ns on the extraction.
    * - W1
      - The generator's budget was smaller than the sum of its own nodes.
      - blocking
      - The mirror's diode node about 15 fF and the output's load about 2 fF.
-     - Open: the generator draws 31.4, 26.6 and 44.9 fC on the schematic core (energy bench). A
+     - Open: the generator draws 31.3, 26.7 and 45.0 fC on the schematic core (energy bench). A
        first cut at 27.1, 24.0 and 36.5 fC is not in (generator_charge in signoff/pending).
    * - W2
      - At fast and 70 C the pixel leaks about 5 nA, against 1 nA.

@@ -34,28 +34,30 @@ The row's sign-off (signoff/oder.toml) simulates the drawn pixel: in every bench
 extraction of layout/pixel.tcl that signoff makes, while the DAC, the buffer, the row handshake,
 the bench fixtures and the energy bench's split core stay schematic. The drawn pixel's own sign-off
 (signoff/pixel.toml) runs DRC, LVS, a planted layout slip and the generator rise on the pixel alone.
-Every figure in the table comes from the CI run of `.ci/run` on a clean clone named below, at
-`method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 rshunt=1e12 xtrtol=7`, unless the row names
-another run. The rows that the specification marks extracted take their status from the
+Every figure in the table comes from the sign-off run `signoff run signoff/oder.toml` on commit
+d926928, whose circuit and benches are those described here, at `method=gear reltol=1e-4
+abstol=1e-15 chgtol=1e-18 rshunt=1e12 xtrtol=7`, unless the row names another run. The rows that the specification marks extracted take their status from the
 extraction, and the schematic's figures beside them come from `signoff sim signoff/oder.toml rise
-reset --schematic` and from the energy bench's schematic core. The limits are the specification's.
+reset reset_trimmed --schematic` and from the energy bench's schematic core. The limits are the specification's.
 Rows that are not met stay in signoff/pending.
 
 | row (specification) | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
 | generator rise, 10 to 90% at 1 V/ms, extracted | 5 ns max | 2.31 ns | 3.16 ns | 2.03 ns | rise | met |
 | generator rise, schematic | (5 ns) | 0.91 ns | 1.10 ns | 0.92 ns | rise, --schematic | recorded |
-| energy per event at 5 nA, 1.32 V, extracted | 80 fJ max | 156.8 fJ | 145.9 fJ | 196.4 fJ | energy | pending |
-| energy per event, schematic core | (80 fJ) | 67.7 fJ | 59.1 fJ | 98.7 fJ | energy | recorded |
-| reset level of the energy run, extracted | | 0.217 V | 0.322 V | 0.096 V | energy | recorded |
-| reset level of the energy run, schematic core | | 0.163 V | 0.271 V | 0.037 V | energy | recorded |
-| generator charge per event, schematic core | (30 fC) | 31.4 fC | 26.6 fC | 44.9 fC | energy | recorded |
-| handshake charge per event with its timer, schematic core | (14 fC) | 19.9 fC | 18.1 fC | 29.9 fC | energy | recorded |
-| reset settling, 1% of the swing, extracted | 10 ns max, slow | | 7.00 ns | | reset | met |
-| reset settling, schematic | (10 ns) | | 5.33 ns | | reset, --schematic | recorded |
-| vreset bump, eight-pixel case | (crosstalk) | | 8.0 mV extracted, 7.2 mV schematic | | reset | recorded |
-| trimmed interval at 5 nA | 3.8 to 4.2 us | 4.04 us, code 17 | 4.01 us, code 27 | 4.10 us, code 7 | trim | met |
-| interval spread at 1 nA, 40 samples | 3% max, slow | | 2.49%, code 27 | | mismatch | met |
+| energy per event at 5 nA, 1.32 V, extracted | 80 fJ max | 158.4 fJ | 148.4 fJ | 200.3 fJ | energy | pending |
+| energy per event, schematic core | (80 fJ) | 68.5 fJ | 60.9 fJ | 100.3 fJ | energy | recorded |
+| reset level of the energy run, extracted | | 0.218 V | 0.323 V | 0.097 V | energy | recorded |
+| reset level of the energy run, schematic core | | 0.163 V | 0.272 V | 0.037 V | energy | recorded |
+| generator charge per event, schematic core | (30 fC) | 31.3 fC | 26.7 fC | 45.0 fC | energy | recorded |
+| handshake charge per event with its timer, schematic core | (14 fC) | 20.5 fC | 19.5 fC | 30.9 fC | energy | recorded |
+| reset settling, 1% of the swing, code 18, first acknowledge, extracted | 10 ns max, slow | | 5.35 ns | | reset | met |
+| reset settling, code 18, schematic | (10 ns) | | 3.88 ns | | reset, --schematic | recorded |
+| reset settling at the trim's code at slow, vreset settled, extracted | 10 ns max, slow | | 7.87 ns, code 27 | | reset_trimmed | met |
+| reset settling at the trim's code at slow, schematic | (10 ns) | | 6.09 ns, code 27 | | reset_trimmed, --schematic | recorded |
+| vreset bump, eight-pixel case | (crosstalk) | | 8.3 mV extracted, 7.5 mV schematic | | reset | recorded |
+| trimmed interval at 5 nA | 3.8 to 4.2 us | 4.06 us, code 17 | 4.02 us, code 27 | 4.11 us, code 7 | trim | met |
+| interval spread at 1 nA, 40 samples | 3% max, slow | | 2.20%, code 27 | | mismatch | met |
 | mismatch yield, 40 samples | 39 of 40, slow | | 40 of 40 | | mismatch | met |
 | dark supply current | 40 uA max, typical | 19.2 uA | | | dark | met |
 | idle pixel at fast and 70 C, extracted (stretch) | (1 nA) | | | 2.69 nA | pixel_dark | pending |
@@ -64,7 +66,7 @@ Rows that are not met stay in signoff/pending.
 | row function, pixels ok | 8, typical | 8 | | | function | met |
 | row function at every corner | 8 | 8 | 8 | 8 | function | met |
 | join: late handshakes (the project's row) | 0 | 0 | 0 | 0 | join | met |
-| join: lead of col_req_n over row_ack | 0 ns min | 0.755 ns | 0.091 ns | 0.545 ns | join | met |
+| join: lead of col_req_n over row_ack | 0 ns min | 0.729 ns | 0.290 ns | 0.545 ns | join | met |
 | join: t_ra of the arbiter stand-in | (1.9 ns at slow) | 1.27 ns | 1.98 ns | 0.84 ns | join | recorded |
 | model agreement | 3% max | | | | model | not built |
 | rate linearity (stretch) | 10% max | | | | linearity | not built |
@@ -76,10 +78,10 @@ its third, at the reset level that gives 4.0 us at 5 nA and 1.32 V at that corne
 that level itself and prints it (vreset_v) and the cycle's interval (interval_us, within 1% of
 4.0 us) beside energy_fj. It then repeats the search on the schematic core, whose generator and
 handshake have their own supplies, and prints their charges apart. The drawn pixel's 31 internal
-nets carry 61.8 fF of wiring summed per net, 7.5 fF of it on the generator input (`signoff
+nets carry 63.0 fF of wiring summed per net, 7.5 fF of it on the generator input (`signoff
 extract`), against 6 fF on the nets that swing in the plan, so the drawn pixel draws two to two and
 a half times the schematic's energy. The schematic core meets 80 fJ at typical and slow but not at
-fast (98.7 fJ). Its generator draws 31 to 45 fC against 30 fC and its handshake 18 to 30 fC against
+fast (100.3 fJ). Its generator draws 27 to 45 fC against 30 fC and its handshake 20 to 31 fC against
 14 fC.
 
 Two pixels that fire close together at the acknowledge's edge are decided once by a join element:
@@ -94,9 +96,16 @@ it. No run at any corner has a late or broken handshake.
 Beside the rows, the directed overlap case (overlap bench) has pixel 1 fire inside pixel 0's
 acknowledge. At typical, slow and fast both complete their handshakes, and pixel 1 requests 1.07,
 1.92 and 0.72 ns after row_ack falls. The stall bench times one pixel's events at 1 nA from join_g
-120 mV below vdd to the output's fall: the longest takes 85 to 149 ns over six samples at slow
-on the drawn pixel, against 30 to 85 ns on the schematic pixel at the level of code 21, and misses the project's stretch row of
+120 mV below vdd to the output's fall: the longest takes 93 to 193 ns over six samples at slow
+on the drawn pixel (130 ns on average over sixty samples, outside CI), against 30 to 85 ns on the schematic pixel at the level of code 21, and misses the project's stretch row of
 100 ns (signoff/pending, generator_stall), because the generator input carries 7.5 fF of wiring.
+
+The reset bench acknowledges pixel 0 at code 18 for the first time after the global reset's
+release. The reset_trimmed bench holds code 27, the trim's code at slow, near the top of the DAC's
+range where the switches have the least gate drive, and measures the acknowledge after vreset has
+settled. The node is reset through one 0.3/0.13 um NMOS on its own side and three in parallel on
+vreset's side; at code 31 it settles in 9.69 ns at slow on the drawn pixel (`signoff sim
+signoff/oder.toml reset_trimmed --at code=31` on commit d926928, outside CI).
 
 The dark current splits into 11.9 uA of buffer, 5.0 uA of string and 2.3 uA of the pixel column,
 most of it the pixels' bias branches in row_handshake (dark bench, typical). In the eight-pixel reset
@@ -123,19 +132,23 @@ tools/plot_layout.py`.
 Corner crossings beyond the three sign-off corners (slow and fast with the other supply and
 temperature ends, and with the opposite resistor and capacitor corners) run outside CI with `make
 crossings` (rise, energy, dark, buffer_loop, switching and leakage benches), on the drawn pixel as in
-the row's sign-off. The switching bench finds the reset level that gives 4.0 us at 5 nA: 0.189 V at
-typical (DAC 0.007 to 0.337 V), 0.264 V at slow (0.006 to 0.303 V) and 0.095 V at fast (0.008 to
-0.371 V), about codes 17, 27 and 7. The crossings need 0.251 V at slow and cold, 0.040 V at fast,
-70 C and 1.08 V, 0.237 V at slow with bcs passives and 0.124 V at fast with wcs passives, all inside
-the DAC's range with at least 33 mV to spare (one `signoff sim tools/crossings_corners.toml
-switching` run on the drawing of this commit).
+the row's sign-off. The switching bench finds the reset level that gives 4.0 us at 5 nA: 0.190 V at
+typical (DAC 0.007 to 0.337 V), 0.265 V at slow (0.006 to 0.303 V) and 0.096 V at fast (0.008 to
+0.371 V), about codes 17, 27 and 7. The crossings need 0.252 V at slow and cold, 0.040 V at fast,
+70 C and 1.08 V, 0.238 V at slow with bcs passives and 0.124 V at fast with wcs passives, all inside
+the DAC's range with at least 34 mV to spare (one `signoff sim tools/crossings_corners.toml
+switching leakage` run on commit d926928).
 
-The CI run on commit 2587b56, whose circuit and benches are those described here, took 25.7
-minutes on 8 cores and 181 CPU-minutes, inside the budget of 200. Its runs took, in CPU-minutes: the forty
-mismatch samples 120 (2.4 to 3.5 a sample), the trim runs 20.9 (6.7 to 7.4 each), the function runs
-15.2 (4.5 to 5.5 each), the join runs 6.7 (2.2 to 2.3 each), the energy runs 5.0, overlap 2.5, the
-reset run 2.1, and the rest under 1.5 each. An event still costs about 1,140 to 1,220 time points on
-one pixel, against the plan's 600 (design notes, "Cost of the row's sign-off", "Solver options and
+The CI run on commit 2587b56, whose benches are those described here but for reset_trimmed and
+whose pixel had one reset switch on vreset's side, took 25.7 minutes on 8 cores and 181
+CPU-minutes, inside the budget of 200. Its runs took, in CPU-minutes: the forty mismatch samples 120
+(2.4 to 3.5 a sample), the trim runs 20.9 (6.7 to 7.4 each), the function runs 15.2 (4.5 to 5.5
+each), the join runs 6.7 (2.2 to 2.3 each), the energy runs 5.0, overlap 2.5, the reset run 2.1, and
+the rest under 1.5 each. On one host, outside CI, two mismatch samples at slow took 411 CPU-seconds
+on the circuit of commit d926928 against 379 on that of 2587b56, the stall bench's six samples 77
+CPU-seconds on both, and the reset_trimmed run takes 1.9 CPU-minutes; from these the whole is
+estimated near 195 CPU-minutes, which is not a measured run (signoff_cpu in signoff/pending). An
+event still costs about 1,140 to 1,230 time points on one pixel, against the plan's 600 (design notes, "Cost of the row's sign-off", "Solver options and
 the cost of an event" and "Lean handshake").
 
 ## Set-up and use
@@ -156,7 +169,7 @@ On a fresh machine, from the project root:
 Other targets: `make netlists`, `make logic`, `make layout` (the pixel and its row of eight as GDS,
 and the netlist that LVS compares), `make sim BENCH=reset CORNER=slow`, `make crossings`, and `make
 signoff`, which runs `signoff run signoff/oder.toml` over every corner (about 25 minutes on 8 cores
-and about 180 CPU-minutes, two thirds of it in the forty mismatch samples). `signoff run
+and near 195 CPU-minutes, two thirds of it in the forty mismatch samples). `signoff run
 signoff/pixel.toml` signs off the drawn pixel (DRC, LVS, the layout slip and the rise) in about a
 minute. CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending.
