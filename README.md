@@ -139,16 +139,16 @@ typical (DAC 0.007 to 0.337 V), 0.265 V at slow (0.006 to 0.303 V) and 0.096 V a
 the DAC's range with at least 34 mV to spare (one `signoff sim tools/crossings_corners.toml
 switching leakage` run on commit d926928).
 
-The CI run on commit 2587b56, whose benches are those described here but for reset_trimmed and
-whose pixel had one reset switch on vreset's side, took 25.7 minutes on 8 cores and 181
-CPU-minutes, inside the budget of 200. Its runs took, in CPU-minutes: the forty mismatch samples 120
-(2.4 to 3.5 a sample), the trim runs 20.9 (6.7 to 7.4 each), the function runs 15.2 (4.5 to 5.5
-each), the join runs 6.7 (2.2 to 2.3 each), the energy runs 5.0, overlap 2.5, the reset run 2.1, and
-the rest under 1.5 each. On one host, outside CI, two mismatch samples at slow took 411 CPU-seconds
-on the circuit of commit d926928 against 379 on that of 2587b56, the stall bench's six samples 77
-CPU-seconds on both, and the reset_trimmed run takes 1.9 CPU-minutes; from these the whole is
-estimated near 195 CPU-minutes, which is not a measured run (signoff_cpu in signoff/pending). An
-event still costs about 1,140 to 1,230 time points on one pixel, against the plan's 600 (design notes, "Cost of the row's sign-off", "Solver options and
+The CI run of `.ci/run` on a clean clone of commit 36e8730, whose circuit and benches are those
+described here and whose figures are those of the table, took 33.3 minutes on 8 cores and 238
+CPU-minutes, over the budget of 200 (signoff_cpu in signoff/pending). Its runs took, in minutes on
+one core each: the forty mismatch samples 164 (3.5 to 4.8 a sample), the trim runs 26.8, the
+function runs 19.0, the join runs 7.4, the energy runs 5.0, overlap 2.9, reset 2.6, reset_trimmed
+1.9, stall 1.6, and the rest under 0.5 each. The CI run on commit 2587b56, with one reset switch on
+vreset's side and without reset_trimmed, had taken 181 CPU-minutes on the host of that run, 120 of
+them in the mismatch samples (2.4 to 3.5 a sample). On the host of the run on 36e8730, outside CI,
+two mismatch samples at slow took 411 CPU-seconds on the present circuit against 379 on that of
+2587b56, and the stall bench's six samples 77 CPU-seconds on both. An event still costs about 1,140 to 1,230 time points on one pixel, against the plan's 600 (design notes, "Cost of the row's sign-off", "Solver options and
 the cost of an event" and "Lean handshake").
 
 ## Set-up and use
@@ -168,8 +168,8 @@ On a fresh machine, from the project root:
 
 Other targets: `make netlists`, `make logic`, `make layout` (the pixel and its row of eight as GDS,
 and the netlist that LVS compares), `make sim BENCH=reset CORNER=slow`, `make crossings`, and `make
-signoff`, which runs `signoff run signoff/oder.toml` over every corner (about 25 minutes on 8 cores
-and near 195 CPU-minutes, two thirds of it in the forty mismatch samples). `signoff run
+signoff`, which runs `signoff run signoff/oder.toml` over every corner (25 to 34 minutes on 8 cores
+and 181 to 238 CPU-minutes by host, two thirds of it in the forty mismatch samples). `signoff run
 signoff/pixel.toml` signs off the drawn pixel (DRC, LVS, the layout slip and the rise) in about a
 minute. CI (.ci/run) builds everything from source, runs `make test`, runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending.
