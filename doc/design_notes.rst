@@ -1434,6 +1434,9 @@ schematic gives 6.09 and 3.88 ns. The wiring of the 31 internal nets went from 6
 forty samples is 2.20%, and the stall bench's nominal run at slow gives 117.25 ns against 117.34.
 The added devices change the order in which the kit draws mismatch, so the six stall samples are
 new draws (92.6 to 193.3 ns against 85.3 to 148.7 ns); sixty samples give a mean of 130 ns
-against 127 ns on the pixel with one finger a side, within the draws' scatter (3 and 5 of the 60
-did not finish, stall_bench_samples in signoff/pending). A mismatch sample at slow costs about
+against 127 ns on the pixel with one finger a side, within the draws' scatter. In 3 and 5 of those
+sixty draws the pixel's handshake never withdraws its request after the first event, on both
+pixels (handshake_livelock in signoff/pending). With vreset at code 0 (8 mV) the middle node of
+the stack dips to -16 mV at fast and -48 mV at slow as the three fingers open (stall bench's
+pixel, no mismatch, outside CI), so M4 still holds it well above a junction's turn-on. A mismatch sample at slow costs about
 8% more CPU time (two samples, 411 against 379 CPU-seconds, outside CI).

@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=node}
 C {lab_pin.sym} -20 260 0 0 {name=l4 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 290 0 1 {name=l5 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 260 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {minimum L, one finger, so that the node carries no more junction} -40 305 0 0 0.15 0.15 {}
+T {minimum L and one finger, the least junction on the node} -40 305 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}

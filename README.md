@@ -98,7 +98,12 @@ acknowledge. At typical, slow and fast both complete their handshakes, and pixel
 1.92 and 0.72 ns after row_ack falls. The stall bench times one pixel's events at 1 nA from join_g
 120 mV below vdd to the output's fall: the longest takes 93 to 193 ns over six samples at slow
 on the drawn pixel (130 ns on average over sixty samples, outside CI), against 30 to 85 ns on the schematic pixel at the level of code 21, and misses the project's stretch row of
-100 ns (signoff/pending, generator_stall), because the generator input carries 7.5 fF of wiring.
+100 ns (signoff/pending, generator_stall), because the generator input carries 7.5 fF of wiring. In
+3 of those sixty draws the pixel's handshake never withdraws its request after its first event;
+in the two of them run again, the reset timer's node rises too little to pull the request latch
+past mid-rail
+(handshake_livelock in signoff/pending); the sign-off's six draws and the mismatch bench's rows
+show no such pixel.
 
 The reset bench acknowledges pixel 0 at code 18 for the first time after the global reset's
 release. The reset_trimmed bench holds code 27, the trim's code at slow, near the top of the DAC's
