@@ -310,7 +310,8 @@ run named in the README unless a row says otherwise.
      - A join element: a latch set only while row_req_n is high, with a filter, whose grant drives
        col_req_n, in a handshake rebuilt for fewer swinging nodes (design notes, "Lean
        handshake"). The arbiter stand-in's row_ack rises t_ra = 1.9 ns after row_req_n at slow.
-     - join bench on the extraction: no late handshake at any corner (README).
+     - join bench on the extraction: no late handshake over the bench's deltas at any corner; the
+       element can still decide after row_ack rises (README).
    * - H5
      - The row's sign-off costs about 316 CPU-minutes, and CI may run on two cores.
      - blocking
@@ -325,6 +326,12 @@ run named in the README unless a row says otherwise.
      - serious
      - The switch on vreset's side is three fingers of 0.3 um.
      - reset_trimmed bench at slow: 7.87 ns on the extraction.
+   * - H7
+     - A second pixel lit where the join element stops joining pulled col_req_n low after
+       row_ack rose at slow, and that acknowledge reset it.
+     - minor
+     - None in the circuit; a longer t_ra makes it rarer.
+     - README, join element.
    * - W1
      - The generator's budget was smaller than the sum of its own nodes.
      - blocking
@@ -348,7 +355,8 @@ run named in the README unless a row says otherwise.
        the ports.
      - serious
      - Arbitrate against row_req_n sensed at a high threshold, and state t_ra for the arbiter.
-     - join bench, as H4: the smallest lead of col_req_n over row_ack is positive at every corner.
+     - join bench, as H4: the least lead of col_req_n over row_ack over the bench's deltas is
+       positive at every corner.
    * - W5
      - A join bench that sweeps the window in 10 ps steps cannot run in CI.
      - serious

@@ -39,11 +39,13 @@ d926928, whose circuit and benches are those described here, at `method=gear rel
 abstol=1e-15 chgtol=1e-18 rshunt=1e12 xtrtol=7`, unless the row names another run. The rows that the specification marks extracted take their status from the
 extraction, and the schematic's figures beside them come from `signoff sim signoff/oder.toml rise
 reset reset_trimmed --schematic` and from the energy bench's schematic core. The limits are the specification's.
-Rows that are not met stay in signoff/pending.
+Rows that are not met stay in signoff/pending. The generator rise is fire_b's fall, taken over its
+own swing, from vdd to the level that it reaches within 5 ns of its half-vdd crossing, since
+join_g holds it well above 10% of vdd until the acknowledge.
 
 | row (specification) | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| generator rise, 10 to 90% at 1 V/ms, extracted | 5 ns max | 2.31 ns | 3.16 ns | 2.03 ns | rise | met |
+| generator rise, fire_b's fall, 10 to 90% of its own swing at 1 V/ms, extracted | 5 ns max | 2.31 ns | 3.16 ns | 2.03 ns | rise | met |
 | generator rise, schematic | (5 ns) | 0.91 ns | 1.10 ns | 0.92 ns | rise, --schematic | recorded |
 | energy per event at 5 nA, 1.32 V, extracted | 80 fJ max | 158.4 fJ | 148.4 fJ | 200.3 fJ | energy | pending |
 | energy per event, schematic core | (80 fJ) | 68.5 fJ | 60.9 fJ | 100.3 fJ | energy | recorded |
@@ -65,8 +67,8 @@ Rows that are not met stay in signoff/pending.
 | buffer phase margin, codes 0 and 31 | 60 deg min | 80.7 deg | 79.2 deg | 81.1 deg | buffer_loop | met |
 | row function, pixels ok | 8, typical | 8 | | | function | met |
 | row function at every corner | 8 | 8 | 8 | 8 | function | met |
-| join: late handshakes (the project's row) | 0 | 0 | 0 | 0 | join | met |
-| join: lead of col_req_n over row_ack | 0 ns min | 0.729 ns | 0.290 ns | 0.545 ns | join | met |
+| join: late handshakes over the bench's deltas (the project's row) | 0 | 0 | 0 | 0 | join | met |
+| join: least lead of col_req_n over row_ack, over the bench's deltas | 0 ns min | 0.729 ns | 0.290 ns | 0.545 ns | join | met |
 | join: t_ra of the arbiter stand-in | (1.9 ns at slow) | 1.27 ns | 1.98 ns | 0.84 ns | join | recorded |
 | model agreement | 3% max | | | | model | not built |
 | rate linearity (stretch) | 10% max | | | | linearity | not built |
@@ -91,7 +93,11 @@ row_ack rise no sooner than t_ra = 1.9 ns after row_req_n falls at slow, the dra
 from the row line to col_req_n with the element's wait. The arbiter stand-in in the benches is
 row_req_n inverted through kit cells with that delay. The join bench fires two pixels a delta
 apart, bisects to the delta where the second stops joining and runs ten more at 10 ps steps around
-it. No run at any corner has a late or broken handshake.
+it. No run of the bench at any corner has a late or broken handshake. The element can still
+decide after row_ack rises: at slow, a second pixel lit at the delta where it stops joining has
+pulled col_req_n low after row_ack rose and was then reset by that acknowledge. A receiver that
+reads the columns only at row_ack's rise can lose such an event; a longer t_ra makes that rarer
+without removing it.
 
 Beside the rows, the directed overlap case (overlap bench) has pixel 1 fire inside pixel 0's
 acknowledge. At typical, slow and fast both complete their handshakes, and pixel 1 requests 1.07,
