@@ -292,17 +292,17 @@ pixel fixture's row handshake and stand-in, reset level 0.166 vdd, typical, sche
 deck run with `signoff sim` outside the sign-off; 1,150 points an event, the same in each of three
 events):
 
-===========================  =======  ===========================================================
-time from req_n's fall       points   edges
-===========================  =======  ===========================================================
--2 to 0 ns                   198      fire_b, the request latch (e, e_b), col_req_n and req_n
-0 to 2 ns                    380      row_ack and ack, rst and rst_b, the clear pulse (clr, clr_b),
-                                      join_g and fire_b's return, about 260 of them in 0.5 ns
+===========================  =========  ===========================================================
+time from req_n's fall       points     edges
+===========================  =========  ===========================================================
+-2 to 0 ns                   198        fire_b, the request latch (e, e_b), col_req_n and req_n
+0 to 2 ns                    380        row_ack and ack, rst and rst_b, the clear pulse (clr, clr_b),
+                                        join_g and fire_b's return, about 260 of them in 0.5 ns
 2 to 10 ns                   18
-10 to 30 ns                  472      the timer's end (done, yb, e and e_b cleared) at 17 ns, then
-                                      row_ack's and ack's fall, rst and rst_b, t and done at 21.5 ns
+10 to 30 ns                  472        the timer's end (done, yb, e and e_b cleared) at 17 ns, then
+                                        row_ack's and ack's fall, rst and rst_b, t and done at 21.5 ns
 the rest of the interval     about 100
-===========================  =======  ===========================================================
+===========================  =========  ===========================================================
 
 The busiest quarter-nanosecond bins hold 95 to 132 points for three or four full-swing edges, some
 25 to 35 points an edge at these options, and the edges of an event come one after another, so the
@@ -1422,21 +1422,22 @@ level 0.2743 V (stall bench's pixel, outside CI), gave 2.95 +- 0.18% on the pixe
 a side and 3.32 +- 0.20% on this try, so the rise is real, and the forty-sample figure moves by
 about 0.35 points with the draw.
 
-The fix keeps the node's switch M1 at one finger, so the node carries no more junction, and puts
-two more fingers (M5 and M6) in parallel with M2 on vreset's side, drawn on the integrator
-group's left so that the node's columns and the generator stay where they were. The middle node
-now reaches vreset through a third of the resistance. In the sign-off run on commit d926928
-(extracted, slow) the node settles in 7.87 ns at code 27 and 5.35 ns in the reset bench at code
-18, and 9.69 ns at code 31 (`signoff sim signoff/oder.toml reset_trimmed --at code=31`); the
-schematic gives 6.09 and 3.88 ns. The wiring of the 31 internal nets went from 61.8 to 63.0 fF
-(rst 6.9 fF, rst_b 6.7 fF), the energy from 156.8, 145.9 and 196.4 fJ to 158.4, 148.4 and
-200.3 fJ at typical, slow and fast, and the idle pixel stays at 2.69 nA. The spread over the
-forty samples is 2.20%, and the stall bench's nominal run at slow gives 117.25 ns against 117.34.
-The added devices change the order in which the kit draws mismatch, so the six stall samples are
-new draws (92.6 to 193.3 ns against 85.3 to 148.7 ns); sixty samples give a mean of 130 ns
-against 127 ns on the pixel with one finger a side, within the draws' scatter. In 3 and 5 of those
-sixty draws the pixel's handshake never withdraws its request after the first event, on both
-pixels (handshake_livelock in signoff/pending). With vreset at code 0 (8 mV) the middle node of
-the stack dips to -16 mV at fast and -48 mV at slow as the three fingers open (stall bench's
-pixel, no mismatch, outside CI), so M4 still holds it well above a junction's turn-on. A mismatch sample at slow costs about
-8% more CPU time (two samples, 411 against 379 CPU-seconds, outside CI).
+The fix keeps the node's switch M1 at one finger, so the node carries no more junction, and puts two
+more fingers (M5 and M6) in parallel with M2 on vreset's side, drawn on the integrator group's left
+so that the node's columns and the generator stay where they were. The middle node now reaches
+vreset through a third of the resistance. In the sign-off run on commit d926928 (extracted, slow)
+the node settles in 7.87 ns at code 27 and 5.35 ns in the reset bench at code 18, and 9.69 ns at
+code 31 (`signoff sim signoff/oder.toml reset_trimmed --at code=31`); the schematic gives 6.09 and
+3.88 ns. The wiring of the 31 internal nets went from 61.8 to 63.0 fF (rst 6.9 fF, rst_b 6.7 fF),
+the energy from 156.8, 145.9 and 196.4 fJ to 158.4, 148.4 and 200.3 fJ at typical, slow and fast,
+and the idle pixel stays at 2.69 nA. The spread over the forty samples is 2.20%, and the stall
+bench's nominal run at slow gives 117.25 ns against 117.34. The added devices change the order in
+which the kit draws mismatch, so the six stall samples are new draws (92.6 to 193.3 ns against 85.3
+to 148.7 ns); sixty samples give a mean of 130 ns against 127 ns on the pixel with one finger a
+side, within the draws' scatter. Of those sixty draws, 3 on this pixel and 5 on the one with one
+finger a side do not finish in their time; the two of them run again on this pixel request again
+every 150 ns after the first event with no event (handshake_livelock in signoff/pending). With
+vreset at code 0 (8 mV) the middle node of the stack dips to -16 mV at fast and -48 mV at slow as
+the three fingers open (stall bench's pixel, no mismatch, outside CI), so M4 still holds it well
+above a junction's turn-on. A mismatch sample at slow costs about 8% more CPU time (two samples, 411
+against 379 CPU-seconds, outside CI).

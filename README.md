@@ -31,17 +31,18 @@ review of the plan in the design review (both in doc/).
 ## Results
 
 The row's sign-off (signoff/oder.toml) simulates the drawn pixel: in every bench the pixel is the
-extraction of layout/pixel.tcl that signoff makes, while the DAC, the buffer, the row handshake,
-the bench fixtures and the energy bench's split core stay schematic. The drawn pixel's own sign-off
+extraction of layout/pixel.tcl that signoff makes, while the DAC, the buffer, the row handshake, the
+bench fixtures and the energy bench's split core stay schematic. The drawn pixel's own sign-off
 (signoff/pixel.toml) runs DRC, LVS, a planted layout slip and the generator rise on the pixel alone.
 Every figure in the table comes from the sign-off run `signoff run signoff/oder.toml` on commit
 d926928, whose circuit and benches are those described here, at `method=gear reltol=1e-4
-abstol=1e-15 chgtol=1e-18 rshunt=1e12 xtrtol=7`, unless the row names another run. The rows that the specification marks extracted take their status from the
-extraction, and the schematic's figures beside them come from `signoff sim signoff/oder.toml rise
-reset reset_trimmed --schematic` and from the energy bench's schematic core. The limits are the specification's.
-Rows that are not met stay in signoff/pending. The generator rise is fire_b's fall, taken over its
-own swing, from vdd to the level that it reaches within 5 ns of its half-vdd crossing, since
-join_g holds it well above 10% of vdd until the acknowledge.
+abstol=1e-15 chgtol=1e-18 rshunt=1e12 xtrtol=7`, unless the row names another run. The rows that the
+specification marks extracted take their status from the extraction, and the schematic's figures
+beside them come from `signoff sim signoff/oder.toml rise reset reset_trimmed --schematic` and from
+the energy bench's schematic core. The limits are the specification's. Rows that are not met stay in
+signoff/pending. The generator rise is fire_b's fall, taken over its own swing, from vdd to the
+level that it reaches within 5 ns of its half-vdd crossing, since join_g holds it well above 10% of
+vdd until the acknowledge.
 
 | row (specification) | limit | typical | slow | fast | run | status |
 |---|---|---|---|---|---|---|
@@ -102,14 +103,14 @@ without removing it.
 Beside the rows, the directed overlap case (overlap bench) has pixel 1 fire inside pixel 0's
 acknowledge. At typical, slow and fast both complete their handshakes, and pixel 1 requests 1.07,
 1.92 and 0.72 ns after row_ack falls. The stall bench times one pixel's events at 1 nA from join_g
-120 mV below vdd to the output's fall: the longest takes 93 to 193 ns over six samples at slow
-on the drawn pixel (130 ns on average over sixty samples, outside CI), against 30 to 85 ns on the schematic pixel at the level of code 21, and misses the project's stretch row of
-100 ns (signoff/pending, generator_stall), because the generator input carries 7.5 fF of wiring. In
-3 of those sixty draws the pixel's handshake never withdraws its request after its first event;
-in the two of them run again, the reset timer's node rises too little to pull the request latch
-past mid-rail
-(handshake_livelock in signoff/pending); the sign-off's six draws and the mismatch bench's rows
-show no such pixel.
+120 mV below vdd to the output's fall: the longest takes 93 to 193 ns over six samples at slow on
+the drawn pixel (130 ns on average over sixty samples, outside CI), against 30 to 85 ns on the
+schematic pixel at the level of code 21, and misses the project's stretch row of 100 ns
+(signoff/pending, generator_stall), because the generator input carries 7.5 fF of wiring. Three of
+those sixty draws do not finish in their time; in the two of them run again, the reset timer's
+node rises too little after the first event to pull the request latch past mid-rail, and the pixel
+requests again every 150 ns with no event (handshake_livelock in signoff/pending); the sign-off's
+six draws and the mismatch bench's rows show no such pixel.
 
 The reset bench acknowledges pixel 0 at code 18 for the first time after the global reset's
 release. The reset_trimmed bench holds code 27, the trim's code at slow, near the top of the DAC's
@@ -159,8 +160,9 @@ function runs 19.0, the join runs 7.4, the energy runs 5.0, overlap 2.9, reset 2
 vreset's side and without reset_trimmed, had taken 181 CPU-minutes on the host of that run, 120 of
 them in the mismatch samples (2.4 to 3.5 a sample). On the host of the run on 36e8730, outside CI,
 two mismatch samples at slow took 411 CPU-seconds on the present circuit against 379 on that of
-2587b56, and the stall bench's six samples 77 CPU-seconds on both. An event still costs about 1,140 to 1,230 time points on one pixel, against the plan's 600 (design notes, "Cost of the row's sign-off", "Solver options and
-the cost of an event" and "Lean handshake").
+2587b56, and the stall bench's six samples 77 CPU-seconds on both. An event still costs about 1,140
+to 1,230 time points on one pixel, against the plan's 600 (design notes, "Cost of the row's
+sign-off", "Solver options and the cost of an event" and "Lean handshake").
 
 ## Set-up and use
 
